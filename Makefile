@@ -3,13 +3,14 @@ VDD ?=
 TEMP ?=
 CS ?= 1p
 CONFIG = signoff/rufsdm.toml
-BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockgen_tr comparator_tr modulator
+BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockgen_tr comparator_tr offset comparator_offset modulator
+CROSSING_BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockgen_tr comparator_tr
 
 # a bare process letter picks the locked corner of that process
 corner_name = $(or $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(if $(filter tt,$(CORNER)),tt),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot),$(error unknown CORNER $(CORNER)))
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim budget test check
+.PHONY: sim budget test crossings layout-draw layout-pictures layout check
 
 # every bench runs; the exit status says whether any row was missed or not measured
 sim:
@@ -23,5 +24,23 @@ budget:
 test:
 	python3 -m pytest -q tests
 
-check: test
+# the block benches at the crossings outside the locked corners, with a table of their rows
+crossings: layout-draw
+	python3 -m rufsdm.crossings config build/crossings.toml
+	@status=0; signoff sim build/crossings.toml $(CROSSING_BENCHES) --corner $$(python3 -m rufsdm.crossings names) \
+		--samples 0 -j 6 --out build/signoff/crossings || status=1; \
+	python3 -m rufsdm.crossings table build/signoff/crossings/spec/values.csv > build/crossings.rst || status=1; \
+	cat build/crossings.rst; exit $$status
+
+layout-draw:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+
+layout-pictures: layout-draw
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pictures.py
+
+layout: layout-draw
+	python3 -m rufsdm.layout_rules build/layout/*.gds
+	signoff run signoff/core.toml
+
+check: test layout
 	signoff run $(CONFIG)

@@ -27,66 +27,105 @@ xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b ph
 xint2 vdd 0 v1p v1n refp refn vcmi vcmo ib2 vg2p vg2n cmc2 v2p v2n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb integrator2
 xcmp vdd 0 v2p v2n strobe bsc bscb comparator
 
-* hold the loop nodes at the rail for the first 0.5 us, then let go
-vrail rail 0 0
+* loop nodes held at the rail for the first 0.5 us
+* Each hold is a current scaled by v(hold), so after release it is exactly zero
+* and leaves no conductance on the node. high = 0 is the low rail, 1 the high rail.
+.param high=0
+vrail rail 0 {high*vdd}
 vhold hold 0 pwl(0 1 0.5u 1 0.51u 0)
-.model railswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
-s1 v1p rail hold 0 railswitch
-s2 v1n rail hold 0 railswitch
-s3 vg1p rail hold 0 railswitch
-s4 vg1n rail hold 0 railswitch
-s5 cmc1 rail hold 0 railswitch
-s6 v2p rail hold 0 railswitch
-s7 v2n rail hold 0 railswitch
-s8 vg2p rail hold 0 railswitch
-s9 vg2n rail hold 0 railswitch
-s10 cmc2 rail hold 0 railswitch
+bhold1 v1p 0 i=v(hold)*(v(v1p)-v(rail))*0.1
+bhold2 v1n 0 i=v(hold)*(v(v1n)-v(rail))*0.1
+bhold3 vg1p 0 i=v(hold)*(v(vg1p)-v(rail))*0.1
+bhold4 vg1n 0 i=v(hold)*(v(vg1n)-v(rail))*0.1
+bhold5 cmc1 0 i=v(hold)*(v(cmc1)-v(rail))*0.1
+bhold6 v2p 0 i=v(hold)*(v(v2p)-v(rail))*0.1
+bhold7 v2n 0 i=v(hold)*(v(v2n)-v(rail))*0.1
+bhold8 vg2p 0 i=v(hold)*(v(vg2p)-v(rail))*0.1
+bhold9 vg2n 0 i=v(hold)*(v(vg2n)-v(rail))*0.1
+bhold10 cmc2 0 i=v(hold)*(v(cmc2)-v(rail))*0.1
 
-* latches start as in phase 2, which the clock starts in
-.ic v(phi1e)=0 v(phi2e)={vdd} v(bsc)=0 v(bscb)={vdd}
+* start state for uic
+* The loop capacitors' inner plates lie behind the kit's series resistor, out of
+* reach of .ic, so the hold charges them in the first nanoseconds and the start
+* is judged at release.
+.ic v(v1p)={high*vdd} v(v1n)={high*vdd} v(vg1p)={high*vdd} v(vg1n)={high*vdd} v(cmc1)={high*vdd}
+.ic v(v2p)={high*vdd} v(v2n)={high*vdd} v(vg2p)={high*vdd} v(vg2n)={high*vdd} v(cmc2)={high*vdd}
+
+* supply, references and the divider with its capacitor plates
+.ic v(vdd)={vdd} v(inp)=0.6 v(inn)=0.6 v(refp)=0.85 v(refn)=0.35
+.ic v(vcmo)={vdd/2} v(xbias.xc2.1)={vdd/2} v(vcmi)={vdd/4} v(xbias.xc1.1)={vdd/4}
+
+* clock generator between phases with its delay capacitors empty, comparator reset
+.ic v(xclk.clkb)={vdd} v(phi1e)=0 v(phi2e)=0 v(xclk.late1)={vdd} v(xclk.late2)={vdd}
+.ic v(xclk.slow1)=0 v(xclk.sharp1)={vdd} v(phi1)=0 v(phi1b)={vdd} v(strobe)=0
+.ic v(xclk.slow2)=0 v(xclk.sharp2)={vdd} v(phi2)=0 v(phi2b)={vdd}
+.ic v(xclk.ramp1)=0 v(xclk.ramp2)=0
+.ic v(xclk.bsi)={vdd} v(dacpb)={vdd} v(dacp)=0 v(dacnb)={vdd} v(dacn)=0
+.ic v(xcmp.outp)={vdd} v(xcmp.outn)={vdd} v(xcmp.drainp)={vdd} v(xcmp.drainn)={vdd} v(bsc)=0 v(bscb)={vdd}
 
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(vg1p) v(vg1n) v(v2p) v(v2n) v(vg2p) v(vg2n) v(vcmi) v(vcmo) v(vdd)
-* start 0 from the low rail, 1 from the high rail
-foreach start 0 1
-  if $start = 1
-    alter @vrail[dc] = $&hi
+save v(v1p) v(v1n) v(vg1p) v(vg1n) v(v2p) v(v2n) v(vg2p) v(vg2n) v(vcmi) v(vcmo) v(rail)
+foreach high 0 1
+  alterparam high=$high
+  reset
+  tran 5n 78.1u 0 20n uic
+  let out1 = (v(v1p) + v(v1n))/2
+  let in1 = (v(vg1p) + v(vg1n))/2
+  let out2 = (v(v2p) + v(v2n))/2
+  let in2 = (v(vg2p) + v(vg2n))/2
+
+  * start common modes, at the first point and at release
+  let level = v(rail)[0]
+  let first1 = out1[0]
+  let first2 = in1[0]
+  let first3 = out2[0]
+  let first4 = in2[0]
+  meas tran s1 find out1 at=0.51u
+  meas tran s2 find in1 at=0.51u
+  meas tran s3 find out2 at=0.51u
+  meas tran s4 find in2 at=0.51u
+  let start = 1000*abs(s1 - level)
+  if 1000*abs(s2 - level) > start
+    let start = 1000*abs(s2 - level)
   end
-  tran 5n 78.1u 0 20n
-  let out1 = (v(v1p) + v(v1n))/2 - v(vcmo)
-  let in1 = (v(vg1p) + v(vg1n))/2 - v(vcmi)
-  let out2 = (v(v2p) + v(v2n))/2 - v(vcmo)
-  let in2 = (v(vg2p) + v(vg2n))/2 - v(vcmi)
-  meas tran o1 find out1 at=78.09u
-  meas tran i1 find in1 at=78.09u
-  meas tran o2 find out2 at=78.09u
-  meas tran i2 find in2 at=78.09u
-  meas tran supply find v(vdd) at=78.09u
-  let e1 = 1000*abs(o1)
-  let e2 = 1000*abs(i1)
-  let e3 = 1000*abs(o2)
-  let e4 = 1000*abs(i2)
-  let worst = e1
-  if e2 > worst
-    let worst = e2
+  if 1000*abs(s3 - level) > start
+    let start = 1000*abs(s3 - level)
   end
-  if e3 > worst
-    let worst = e3
+  if 1000*abs(s4 - level) > start
+    let start = 1000*abs(s4 - level)
   end
-  if e4 > worst
-    let worst = e4
+
+  * common-mode error after 20 cycles
+  let o1 = out1 - v(vcmo)
+  let i1 = in1 - v(vcmi)
+  let o2 = out2 - v(vcmo)
+  let i2 = in2 - v(vcmi)
+  meas tran e1 find o1 at=78.09u
+  meas tran e2 find i1 at=78.09u
+  meas tran e3 find o2 at=78.09u
+  meas tran e4 find i2 at=78.09u
+  let worst = 1000*abs(e1)
+  if 1000*abs(e2) > worst
+    let worst = 1000*abs(e2)
   end
-  if $start = 0
-    echo "low-rail start: out1 $&e1 in1 $&e2 out2 $&e3 in2 $&e4 mV"
+  if 1000*abs(e3) > worst
+    let worst = 1000*abs(e3)
+  end
+  if 1000*abs(e4) > worst
+    let worst = 1000*abs(e4)
+  end
+
+  echo "after 20 cycles: out1 $&e1 in1 $&e2 out2 $&e3 in2 $&e4 V from the common mode"
+  if $high = 0
+    echo "low-rail start at $&level V: first point out1 $&first1 in1 $&first2 out2 $&first3 in2 $&first4 V, release out1 $&s1 in1 $&s2 out2 $&s3 in2 $&s4 V"
+    echo "start_error_low_mv = $&start"
     echo "cm_error_low_mv = $&worst"
   else
-    echo "high-rail start: out1 $&e1 in1 $&e2 out2 $&e3 in2 $&e4 mV"
+    echo "high-rail start at $&level V: first point out1 $&first1 in1 $&first2 out2 $&first3 in2 $&first4 V, release out1 $&s1 in1 $&s2 out2 $&s3 in2 $&s4 V"
+    echo "start_error_high_mv = $&start"
     echo "cm_error_high_mv = $&worst"
   end
-  set run = $curplot
-  setplot const
-  let hi = {$run}.supply
 end
 .endc
 .end

@@ -20,7 +20,7 @@ chn on 0 1e-18
 
 * its network, and the second integrator's sampling network as load
 xsc vdd 0 inp inn refp refn vcmi vgp vgn lp ln phi1 phi1b phi1e phi2e dacp dacpb dacn dacnb switchcap1
-xnext vdd 0 lp ln refp refn vcmi vcmo vcmi vcmi vcmo vcmo phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb switchcap2
+.include next_sampling.inc
 
 .param rfreeze=10g
 .include freeze_network.inc

@@ -14,7 +14,7 @@ xota vdd 0 vgn vgp op on ib vcmo cmc phi1 phi1b phi2 phi2b ota
 vlp op lp 0
 vln on ln 0
 xsc vdd 0 inp inn refp refn vcmi vgp vgn lp ln phi1 phi1b phi1e phi2e dacp dacpb dacn dacnb switchcap1
-xnext vdd 0 lp ln refp refn vcmi vcmo vcmi vcmi vcmo vcmo phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb switchcap2
+.include next_sampling.inc
 
 * input hold for the amplifier's own noise, open until the last run
 chp vgp nhp 1e-18

@@ -26,17 +26,31 @@ xtp2 TP PHI2E VGP VSS sg13_lv_nmos w=2u l=0.13u ; ron far below 1/(beta gm)
 xtn1 TN PHI1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ; as p side
 xtn2 TN PHI2E VGN VSS sg13_lv_nmos w=2u l=0.13u ; as p side
 
-* sampling and integrating capacitors
-xcsp TP BP cap_cmim w=25.8u l=25.8u ; cs1 1.0 pF, top plate to virtual ground
-xcsn TN BN cap_cmim w=25.8u l=25.8u ; cs1 1.0 pF
-xcip VGP OUTP cap_cmim w=57.7u l=57.7u ; ci1 5.0 pF, a1 = 1/5
-xcin VGN OUTN cap_cmim w=57.7u l=57.7u ; ci1 5.0 pF
+* sampling capacitors, 0.5 pF units, top plate to virtual ground
+xcsp1 TP BP cap_cmim w=18.2u l=18.2u ; cs1 1.0 pF in two units
+xcsp2 TP BP cap_cmim w=18.2u l=18.2u
+xcsn1 TN BN cap_cmim w=18.2u l=18.2u ; cs1 1.0 pF in two units
+xcsn2 TN BN cap_cmim w=18.2u l=18.2u
 
-* wire estimates
-xwbp BP VSS cparasitic c=20f
-xwbn BN VSS cparasitic c=20f
-xwtp TP VSS cparasitic c=8f
-xwtn TN VSS cparasitic c=8f
-xwgp VGP VSS cparasitic c=10f
-xwgn VGN VSS cparasitic c=10f
+* integrating capacitors, ten units a side, a1 = 1/5
+xcip1 VGP OUTP cap_cmim w=18.2u l=18.2u ; ci1 5.0 pF, same unit as cs1
+xcip2 VGP OUTP cap_cmim w=18.2u l=18.2u
+xcip3 VGP OUTP cap_cmim w=18.2u l=18.2u
+xcip4 VGP OUTP cap_cmim w=18.2u l=18.2u
+xcip5 VGP OUTP cap_cmim w=18.2u l=18.2u
+xcip6 VGP OUTP cap_cmim w=18.2u l=18.2u
+xcip7 VGP OUTP cap_cmim w=18.2u l=18.2u
+xcip8 VGP OUTP cap_cmim w=18.2u l=18.2u
+xcip9 VGP OUTP cap_cmim w=18.2u l=18.2u
+xcip10 VGP OUTP cap_cmim w=18.2u l=18.2u
+xcin1 VGN OUTN cap_cmim w=18.2u l=18.2u ; ci1 5.0 pF, same unit as cs1
+xcin2 VGN OUTN cap_cmim w=18.2u l=18.2u
+xcin3 VGN OUTN cap_cmim w=18.2u l=18.2u
+xcin4 VGN OUTN cap_cmim w=18.2u l=18.2u
+xcin5 VGN OUTN cap_cmim w=18.2u l=18.2u
+xcin6 VGN OUTN cap_cmim w=18.2u l=18.2u
+xcin7 VGN OUTN cap_cmim w=18.2u l=18.2u
+xcin8 VGN OUTN cap_cmim w=18.2u l=18.2u
+xcin9 VGN OUTN cap_cmim w=18.2u l=18.2u
+xcin10 VGN OUTN cap_cmim w=18.2u l=18.2u
 .ends

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and worked from the
 requirements and the plan alone. Each finding below was shown with a failing case, and the plan was
 changed before any circuit was drawn. A second reading of the plan added the cases R8 to R10,
-which were checked on the circuit or entered as rules for the parts not yet built.
+which were checked on the circuit or entered as rules for the parts not yet built. A reading of
+the first transistor-level circuit, its CI run and its modulator waveforms added R11 to R13.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +87,8 @@ which were checked on the circuit or entered as rules for the parts not yet buil
      - The first integrator is to be drawn and judged in a configuration of kind analog that runs
        ota_ac, int1_loop and noise on the extracted netlist at tt and two extremes with the same
        limits.
-     - not built yet; listed in signoff/pending (layout, core)
+     - signoff/core.toml: DRC, LVS and the rows ota_dc_gain, int1_phase_margin,
+       int1_cm_phase_margin and noise_thermal on the extracted ota and switchcap1 at every corner
    * - R10
      - The model took OTA gain at VCMO only. An amplifier with 52 dB at VCMO and 26 dB at 0.25 V of
        output would put a 12 mV signal-dependent error on the virtual ground near the signal
@@ -96,3 +98,32 @@ which were checked on the circuit or entered as rules for the parts not yet buil
        (gain_swing_db). The model is to take gain and large-step settling against output over at
        least +-0.3 V, with the clipping level, as loaded in each integrator at the corner.
      - ota_ac.gain_swing_db; the model is not built yet and is listed in signoff/pending (model)
+   * - R11
+     - The first amplifier gave 18.7 to 23.3 uV of in-band flicker against its 10 uV budget. With
+       15.3 uV of thermal noise and the ideal loop's 10.4 uV, the in-band total at ss_hot is
+       29.8 uV, or 75.5 dB at -6 dBFS, so SNDR would fail at two corners once the model counts
+       flicker.
+     - serious
+     - The input pair went from 20 to 160 um2 a side (four 40 um by 1 um devices), and the folding
+       sinks, top sources and their references from 4 to 8 um length at the same W/L. The CMFB
+       capacitors were scaled with the sinks' gate load. Flicker is 7.2 to 8.8 uV and thermal
+       noise 14.7 to 17.1 uV on the extracted core (notes ota-flicker-area and cmfb-gate-load).
+     - noise bench at every corner in signoff/core.toml (extracted) and signoff/rufsdm.toml;
+       stretch row noise_flicker
+   * - R12
+     - cmfb_start's high-rail start at ss_cold began from an operating point that ngspice found
+       only through its transient fallback, so the state that the bench started from was assumed.
+     - moderate
+     - The bench starts with uic from .ic values for every loop node, latch, supply and reference,
+       holds the loop nodes at the rail for 0.5 us with currents that are exactly zero after
+       release, and prints how far the common modes lie from the rail at release.
+     - rows cmfb_start_rail_low and cmfb_start_rail_high (at most 50 mV), cmfb_start_low and
+       cmfb_start_high at every corner, with no operating point solved
+   * - R13
+     - At the start of phase 2 the first integrator's virtual grounds kick by up to 0.47 V
+       differential and v1 first steps about 0.2 V the wrong way, then slews back in about
+       0.4 us (tt). A model with one gain and one linear time constant would miss the slewing.
+     - moderate
+     - The model's phase-2 settling is to be a slewing part followed by a linear part, taken from
+       a large-step run of each integrator at the corner.
+     - not built yet; listed in signoff/pending (model)
