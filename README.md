@@ -19,10 +19,11 @@ ratio, and that count sizes the 1 pF sampling capacitor.
  bias --> IB1, IB2, VCMI = VDD/4, VCMO = VDD/2
 ```
 
-This is a first cut. Every analog block is on transistors and the whole modulator does its job in
-ngspice at the four corners, on the schematic with estimated wire loads. The real-number model, the
-decimator, the layout of the first integrator, the mismatch offset bench and the datasheet are not
-built yet, and are listed with the other open items in `signoff/pending`.
+Every analog block is on transistors, and the whole modulator does its job in ngspice at the four
+corners. The first integrator (ota and switchcap1) is drawn, clean in DRC and LVS, and every bench
+simulates it from its extracted layout. The other cells are simulated from their schematics with
+estimated wire loads. The real-number model, the decimator and the datasheet are not built yet,
+and are listed with the other open items in `signoff/pending`.
 
 ## Cells
 
@@ -31,11 +32,11 @@ Each leaf cell is one hand-written SPICE subcircuit in `circuit/`. `integrator1`
 
 | Cell | Ports | Content |
 |---|---|---|
-| ota | VDD VSS INP INN OUTP OUTN IBIAS VCMO CMC PHI1 PHI1B PHI2 PHI2B | PMOS-input folded cascode, 10 uA, switched-capacitor CMFB, own cascode bias from IBIAS |
+| ota | VDD VSS INP INN OUTP OUTN IBIAS VCMO CMC PHI1 PHI1B PHI2 PHI2B | PMOS-input folded cascode, 10 uA, 160 um2 input devices, 8 um long sinks and sources, switched-capacitor CMFB, own cascode bias from IBIAS; drawn |
 | bias | VDD VSS IB1 IB2 VCMI VCMO | beta multiplier with rppd and start-up, 1 uA at tt, rppd divider with cap_cmim decoupling |
 | comparator | VDD VSS INP INN STROBE BS BSB | StrongARM latch with a NAND SR latch |
 | clockgen | VDD VSS CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE | non-overlap latch, RC early phases, DAC gating, kit standard cells |
-| switchcap1 | VDD VSS INP INN REFP REFN VCMI VGP VGN OUTP OUTN PHI1 PHI1B PHI1E PHI2E DACP DACPB DACN DACNB | input and DAC transmission gates, virtual-ground switches, Cs1 1.0 pF, Ci1 5.0 pF |
+| switchcap1 | VDD VSS INP INN REFP REFN VCMI VGP VGN OUTP OUTN PHI1 PHI1B PHI1E PHI2E DACP DACPB DACN DACNB | input and DAC transmission gates, virtual-ground switches, Cs1 1.0 pF and Ci1 5.0 pF from 0.5 pF cap_cmim units; drawn |
 | switchcap2 | as switchcap1, with VCMO, PHI2 and PHI2B | v1 gates, Cs2 250 fF with bottom plates to VCMO in phase 2, Cd2 100 fF, Ci2 1.0 pF, 0.3 pF output load |
 | rufsdm | VDD VSS CLK INP INN REFP REFN BS | the modulator |
 
@@ -45,40 +46,106 @@ decision of +1, which connects the P-side DAC plates to REFP and the N-side plat
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from `make check`
-(`signoff run signoff/rufsdm.toml`) as run by `.ci/run` on a clean clone of commit a6c5bf8, whose
-circuits and benches are those of this tree. Its verdict was SIGNOFF OPEN: 30 of 37 rows met, and
-the seven open rows are the model's and the decimator's, all on `signoff/pending`. The noise
-figures are estimates from .noise and kT/C, because ngspice's devices are silent in transient.
+The figures below come from `.ci/run` on a clean clone of commit e0e02e5 with an empty HOME, whose
+circuits, layout script and benches are those of this tree. It ran `make check`: the layout, then
+`signoff run signoff/core.toml` (SIGNOFF PASS, DRC, LVS and the five rows on the extracted first
+integrator) and `signoff run signoff/rufsdm.toml` (SIGNOFF OPEN, 32 of 39 rows met, the seven open
+rows being the model's and the decimator's, all on `signoff/pending`). The schematic lines of the
+first table are from `signoff sim signoff/rufsdm.toml ota_ac int1_loop noise --schematic` on the
+same tree, where the drawn cells carry no wire loads. Noise figures are estimates from .noise and
+kT/C, because ngspice's devices are silent in transient.
+
+### First integrator
+
+| Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| OTA DC gain at VCMO (dB) | >= 50 | extracted | 64.0 | 65.0 | 61.0 | 62.7 |
+| | | schematic | 64.6 | 65.4 | 61.5 | 63.6 |
+| OTA gain at +-0.3 V differential output (dB) | >= 50 | extracted | 63.7 | 64.9 | 60.8 | 62.5 |
+| | | schematic | 64.4 | 65.3 | 61.4 | 63.4 |
+| Phase margin (deg) | >= 60 | extracted | 72.0 | 75.3 | 73.2 | 71.7 |
+| | | schematic | 74.5 | 79.1 | 76.4 | 73.9 |
+| Common-mode margin (deg) | >= 45 | extracted | 90.6 | 90.5 | 90.6 | 91.3 |
+| | | schematic | 90.6 | 90.5 | 90.6 | 91.3 |
+| Input-referred thermal noise, 0 to 1 kHz (uV, estimate) | <= 20 | extracted | 15.2 | 14.7 | 16.6 | 17.1 |
+| | | schematic | 15.2 | 14.8 | 16.7 | 17.1 |
+| Input-referred flicker noise, 1 Hz to 1 kHz (uV, estimate) | reported | extracted | 7.7 | 7.2 | 8.8 | 8.2 |
+| | | schematic | 7.7 | 7.1 | 8.8 | 8.2 |
+
+In signoff/core.toml the benches load the first integrator with the second one's sampling branch
+as the kit devices that it presents (bench/next_sampling.inc: its gates, Cs2 and the top-plate
+switches), so that no undrawn cell stands in a bench of the drawn core. The same include serves
+signoff/rufsdm.toml. The planted layout fault `ci_top_via_open` (the top-plate vias of Ci1 left
+out) was caught by LVS in the same run.
+
+### Modulator and blocks
+
+The ota and switchcap1 are extracted in these runs, and bias, clockgen, comparator and switchcap2
+are schematics.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| OTA DC gain at VCMO (dB) | >= 50 | 61.9 | 62.8 | 58.9 | 61.0 |
-| OTA gain at +-0.3 V differential output (dB) | >= 50 | 61.8 | 62.7 | 58.8 | 60.9 |
-| First-integrator phase margin (deg) | >= 60 | 77.4 | 81.3 | 83.6 | 73.7 |
-| First-integrator common-mode margin (deg) | >= 45 | 90.6 | 90.6 | 90.7 | 91.0 |
-| Second-integrator phase margin (deg) | >= 60 | 74.7 | 74.9 | 75.4 | 74.3 |
-| Second-integrator common-mode margin (deg) | >= 45 | 90.6 | 90.6 | 90.7 | 91.0 |
+| Second-integrator phase margin (deg) | >= 60 | 74.0 | 73.7 | 74.2 | 74.3 |
+| Second-integrator common-mode margin (deg) | >= 45 | 90.5 | 90.4 | 90.5 | 91.4 |
 | Bias current, dead, inverted and ramp starts (uA) | 0.4 to 2.5 | 1.02 | 0.72 | 1.09 | 1.48 |
-| Common-mode error after 20 cycles, low-rail start (mV) | <= 20 | 8.9 | 13.5 | 7.7 | 9.8 |
-| Common-mode error after 20 cycles, high-rail start (mV) | <= 20 | 13.7 | 13.7 | 11.5 | 15.6 |
-| Input-referred thermal noise, 0 to 1 kHz (uV, estimate) | <= 20 | 13.7 | 13.4 | 15.3 | 15.2 |
-| Input-referred flicker noise, 1 Hz to 1 kHz (uV, estimate) | reported | 20.2 | 18.7 | 23.3 | 21.7 |
-| Bitstream mean at +0.2 V, cycles 21 to 200 | 0.38 to 0.42 | 0.400 | 0.411 | 0.400 | 0.400 |
-| Power of analog blocks and clock generator (uW) | <= 170 at tt | 30.6 | 19.7 | 28.6 | 49.1 |
+| Common-mode error after 20 cycles, low-rail start (mV) | <= 20 | 10.5 | 13.7 | 8.2 | 8.7 |
+| Common-mode error after 20 cycles, high-rail start (mV) | <= 20 | 16.5 | 14.2 | 13.9 | 18.4 |
+| Common mode at release from the rail, worst start (mV) | <= 50 | 21.4 | 17.9 | 16.9 | 25.3 |
+| Bitstream mean at +0.2 V, cycles 21 to 200 | 0.38 to 0.42 | 0.400 | 0.411 | 0.400 | 0.389 |
+| Power of analog blocks and clock generator (uW) | <= 170 at tt | 31.0 | 20.1 | 28.9 | 49.4 |
 
 The project's own rows (frozen operating points within 20 mV of VCMO, clock non-overlap and early
-lead, comparator decisions, bias supply) were met at every corner in the same run. The flicker
-estimate is twice its 10 uV budget, so the folding sinks and top sources need more area. The rows
-on the model (SNDR, SFDR, dynamic range and the model's agreement with the transistors) and on the
-decimator are not measured yet, and the input offset has no mismatch bench yet. In that run one
-operating point of cmfb_start at ss_cold still converged only through ngspice's transient fallback
-at the start of the run; its figures are read 20 cycles later.
+lead, comparator decisions, bias supply) were met at every corner in the same run. The high-rail
+start of cmfb_start at ff_hot is the tightest binding figure, 18.4 mV against 20 mV. One operating
+point of int1_loop at ss_cold, the one that drives the CMFB control node for a loop that the
+figures do not use, converged only through ngspice's transient fallback, and signoff notes it.
 
-The transistor modulator runs once per corner, 200 cycles on one thread. In that run its bench
-took 675 s at tt, 657 s at ss_cold, 643 s at ss_hot and 660 s at ff_hot (figure
-`modulator.runtime_s`), against the 15 minutes allowed. The whole `.ci/run` took 11.8 minutes on
-8 cores, 707 s of it in signoff.
+### Offset
+
+The input-referred offset is untrimmed and reported. It is the first integrator's drift per cycle
+over 30 fixed-seed mismatch samples at tt (bench offset, integrator1 with clockgen and bias,
+REFP equal to REFN), in the same CI run.
+
+| Figure | Mean | Sigma | Range |
+|---|---|---|---|
+| Modulator input offset (mV) | -0.17 | 0.39 | -1.34 to 0.45 |
+| Comparator offset at VCMO (mV) | 5.4 | 20.1 | -38.5 to 42.6 |
+
+The comparator also remembers its last decision by about 0.56 mV (a flip point of -0.56 mV after a
+-1 decision and +0.56 mV after a +1, printed as `comparator_offset.hysteresis_mv`). The model will
+take both comparator figures. Referred to the modulator's input they are divided by the gain of
+the two integrators.
+
+### Crossings
+
+The block benches were also run at six crossings outside the locked corners (ff at 1.08 V and
+85 C, ss at 1.32 V and -20 C, and transistors against passives), outside CI, by `make crossings`.
+Every row was met; doc/crossings.rst has the table and the run.
+
+### Layout
+
+| Cell | Area (um2) | Worst LU.b tie distance (um) |
+|---|---|---|
+| switchcap1 | 29,773 | 7.0 |
+| ota | 19,108 | 11.6 |
+
+The tie distances and the spacing beside wide metal are printed by `python3 -m rufsdm.layout_rules`
+in `make layout`; the kit's DRC deck is the gate. The pictures were written by
+`layout/pictures.py` (`make layout-pictures`) from the GDS that layout/draw.py draws.
+
+![switchcap1](doc/layout_switchcap1.png)
+
+![ota](doc/layout_ota.png)
+
+### Run time
+
+The whole `.ci/run` took 21.3 minutes on 8 cores, 1279 s from its start to the last verdict. The
+transistor modulator runs once per corner, 200 cycles on one thread, alongside the other benches:
+it took 1180 s at tt, 1150 s at ss_cold, 1133 s at ss_hot and 1160 s at ff_hot (figure
+`modulator.runtime_s`). That misses the plan's 15 minutes for one run, against 643 to 675 s for
+the schematic first circuit. The larger amplifier and the extracted capacitance add to each time
+point, and four modulator runs share the machine with the other benches. The bench's own limit is
+25 minutes.
 
 ## Tools
 
@@ -87,25 +154,30 @@ took 675 s at tt, 657 s at ss_cold, 643 s at ss_hot and 660 s at ff_hot (figure
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that every failure is on `signoff/pending`) |
 | ngspice 45 | every bench |
 | IHP SG13G2 under `$PDK_ROOT` | models, cap_cmim, rppd and standard cells |
+| KLayout 0.30 and its Python module | the layout script, the pictures and the rule measurements |
 | Python 3 with pytest | measurement code and its tests |
 
 ## Use
 
-    make sim      # every bench at tt; CORNER=ss VDD=1.08 TEMP=85 picks a corner and overrides it
-    make check    # the Python tests, then signoff run signoff/rufsdm.toml
+    make sim        # every bench at tt; CORNER=ss VDD=1.08 TEMP=85 picks a corner and overrides it
+    make layout     # draws ota and switchcap1, measures two kit rules, runs signoff/core.toml
+    make check      # the Python tests, make layout, then signoff run signoff/rufsdm.toml
+    make crossings  # the block benches at six crossings outside the locked corners (not in CI)
 
 `make budget CS=1p` prints the noise, swing and settling budget, and `make test` runs the Python
-tests alone. `.ci/run` installs what it needs, runs `make check` and fails unless the verdict is
-SIGNOFF PASS or SIGNOFF OPEN. The benches are plain ngspice decks in `bench/`; signoff supplies the
-models, the corner and the cells. The frozen-phase benches set the CMFB control node and the
-virtual grounds through 10 Gohm bench resistors to the levels of a clocked run in the same deck,
-and print how far the frozen output common mode lies from VCMO.
+tests alone. `.ci/run` installs what it needs, runs `make check` and fails unless the verdict of
+each configuration is SIGNOFF PASS or SIGNOFF OPEN. The benches are plain ngspice decks in
+`bench/`; signoff supplies the models, the corner and the cells. The frozen-phase benches set the
+CMFB control node and the virtual grounds through 10 Gohm bench resistors to the levels of a
+clocked run in the same deck, and print how far the frozen output common mode lies from VCMO.
+cmfb_start and the offset bench start from .ic values with uic and solve no operating point.
 
 | Folder | Content |
 |---|---|
 | circuit | the cells and wiring levels |
 | bench | the benches and their shared includes |
-| rufsdm | Python measurement code (noise integration, modulator run, budget) |
+| layout | the klayout.db script that draws the first integrator, and the picture script |
+| rufsdm | Python measurement code (noise integration, modulator run, budget, layout rules, crossings) |
 | tests | Python tests, and planted faults in tests/faults |
-| signoff | the configuration, the locked limits and the open items |
-| doc | the design review and the notes on design failures |
+| signoff | the configurations, the locked limits and the open items |
+| doc | the design review, the crossings, the layout pictures and the notes on design failures |
