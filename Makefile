@@ -10,7 +10,7 @@ CROSSING_BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockg
 corner_name = $(or $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(if $(filter tt,$(CORNER)),tt),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot),$(error unknown CORNER $(CORNER)))
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim budget test crossings layout-draw layout-pictures layout check
+.PHONY: sim budget test crossings layout-draw layout-pictures layout model decim datasheet check
 
 # every bench runs; the exit status says whether any row was missed or not measured
 sim:
@@ -41,6 +41,20 @@ layout-pictures: layout-draw
 layout: layout-draw
 	python3 -m rufsdm.layout_rules build/layout/*.gds
 	signoff run signoff/core.toml
+
+# block runs and the model at one corner, then sndr against input level from the same parameters
+model:
+	signoff sim $(CONFIG) model --corner $(corner_name) --out build/signoff/model
+	python3 -m rufsdm.model sweep --params build/signoff/model/spec/model/$(corner_name)/model.params --out build/model
+
+# decimator testbench and reset test in icarus, then the openroad flow
+decim:
+	python3 -m rufsdm.decim --out build/decim
+	python3 -m rufsdm.decim_flow build/decim_flow
+
+# from the last sign-off runs and the last model run
+datasheet:
+	python3 -m rufsdm.datasheet
 
 check: test layout
 	signoff run $(CONFIG)

@@ -31,7 +31,9 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
      - cmfb_start holds both integrators and prints the worst common-mode error of both amplifiers.
        The modulator bench exits with an error when either amplifier ends more than 20 mV off at
        its outputs or inputs. The model takes each integrator's figures from runs of that integrator.
-     - cmfb_start rows, the end-of-run check of the modulator bench; the model is not built yet
+     - cmfb_start rows, the end-of-run check of the modulator bench, and the model bench, which
+       takes a1, a2 and b2 from a large-step run of both integrators. The planted fault
+       cd2_reference_swap (no Cd2 feedback, mean unchanged) takes SNDR to 49.8 dB at tt
    * - R3
      - Only phase 2 was frozen for the loop margins. In phase 1 the feedback factor is higher (0.94
        against 0.76) and the load lighter, so a loop with 60 degrees in phase 2 had about 43 in
@@ -44,8 +46,9 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
      - At 11 us per transistor and timepoint and 2,500 timepoints a cycle, a 200-transistor
        modulator takes 18 minutes for 200 cycles, and a separate agreement bench doubled that.
      - serious
-     - The transistor modulator runs once per corner, in the modulator bench, which will also run
-       the model at +0.2 V. About 150 transistors, at most 15 minutes a run.
+     - The transistor modulator runs once per corner, in the modulator bench, which then runs the
+       block runs and the model at +0.2 V and prints mean_error. About 150 transistors, at most
+       15 minutes a run.
      - run time of the modulator bench at each corner and of the whole CI run, in the README
    * - R5
      - In a frozen phase the CMFB control node and the virtual grounds connect only to capacitors
@@ -97,7 +100,9 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
      - ota_ac prints the incremental gain with the output held at +0.3 V and -0.3 V differential
        (gain_swing_db). The model is to take gain and large-step settling against output over at
        least +-0.3 V, with the clipping level, as loaded in each integrator at the corner.
-     - ota_ac.gain_swing_db; the model is not built yet and is listed in signoff/pending (model)
+     - ota_ac.gain_swing_db, and the model bench, which sweeps each integrator's amplifier as loaded
+       in phase 2 from -0.9 to +0.9 V of output and takes the input needed for each output and the
+       clipping level from it
    * - R11
      - The first amplifier gave 18.7 to 23.3 uV of in-band flicker against its 10 uV budget. With
        15.3 uV of thermal noise and the ideal loop's 10.4 uV, the in-band total at ss_hot is
@@ -126,4 +131,6 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
      - moderate
      - The model's phase-2 settling is to be a slewing part followed by a linear part, taken from
        a large-step run of each integrator at the corner.
-     - not built yet; listed in signoff/pending (model)
+     - the model bench's settling run (bench/model_settling.sp) at every corner: the first
+       integrator kicks 1.9 to 2.1 times its step the wrong way, slews at 0.63 to 1.39 V/us and is
+       within 1 % after 320 to 755 ns of a 1.92 us phase (schematic sim of this tree)

@@ -7,6 +7,8 @@ import subprocess
 import sys
 import time
 
+from rufsdm import blocks, model
+
 PERIOD_S = 3.90625e-6
 CYCLES = 200
 DISCARD = 20
@@ -122,18 +124,24 @@ def run(root, folder, header, netlist, vdd):
     return mean(bits), power_uw, errors, runtime
 
 
+def model_mean(root, folder, header, netlist, vdd):
+    """The model's mean over the same window, with block figures of this corner."""
+    path, _ = blocks.parameter_file(root, folder, header, netlist, vdd)
+    return model.mean_at_dc(root, folder, path)
+
+
 def main():
     root = os.getcwd()
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = blocks.signoff_environment()
         value, power_uw, errors, runtime = run(root, folder, header, netlist, vdd)
-    except (KeyError, OSError, ValueError, RunError) as error:
+        predicted = model_mean(root, folder, header, netlist, vdd)
+    except (KeyError, OSError, ValueError, RunError, blocks.BlockError, model.ModelError) as error:
         print(f"modulator: {error}", file=sys.stderr)
         return 1
     print(f"mean = {value:.4f}")
+    print(f"model_mean = {predicted:.4f}")
+    print(f"mean_error = {abs(predicted - value):.4f}")
     print(f"power_uw = {power_uw:.3f}")
     print(f"runtime_s = {runtime:.0f}")
     for name, error in errors.items():

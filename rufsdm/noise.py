@@ -114,14 +114,19 @@ def input_referred(phase1, charge2, input2, amplifier, osr=OSR, reference_hz=BAN
     return thermal, math.sqrt(flicker)
 
 
+def measure(folder):
+    """Thermal and flicker rms from the spectra that bench/noise.sp writes in folder."""
+    phase1 = read_spectrum(os.path.join(folder, "noise_phase1.txt"))
+    charge2 = read_spectrum(os.path.join(folder, "noise_phase2.txt"))
+    input2 = read_spectrum(os.path.join(folder, "noise_phase2_input.txt"))
+    amplifier = read_spectrum(os.path.join(folder, "noise_amplifier.txt"))
+    return input_referred(phase1, charge2, input2, amplifier)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        phase1 = read_spectrum(os.path.join(folder, "noise_phase1.txt"))
-        charge2 = read_spectrum(os.path.join(folder, "noise_phase2.txt"))
-        input2 = read_spectrum(os.path.join(folder, "noise_phase2_input.txt"))
-        amplifier = read_spectrum(os.path.join(folder, "noise_amplifier.txt"))
-        thermal, flicker = input_referred(phase1, charge2, input2, amplifier)
+        thermal, flicker = measure(folder)
     except (OSError, NoiseDataError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

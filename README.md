@@ -5,7 +5,7 @@ wearable ECG and EEG chip. It is hard IP in IHP SG13G2, built on the 1.2 V sg13_
 cap_cmim capacitors and rppd resistors, and works from 1.08 to 1.32 V and -20 to 85 C. The
 modulator takes a 256 kHz clock and a 0.5 V differential reference, has a full scale of +-0.5 V
 differential and an oversampling ratio of 128, and targets 76 dB of peak SNDR over a 1 kHz band.
-A sinc3 decimator by 128 is to follow it with 22-bit words at 2 kS/s.
+A sinc3 decimator by 128 follows it with 22-bit words at 2 kS/s.
 
 The loop is two delaying integrators in cascade with distributed one-bit feedback (a1 = 1/5,
 a2 = 1/4). Both integrators use bottom-plate sampling, and their noise is counted as charge at the
@@ -22,8 +22,10 @@ ratio, and that count sizes the 1 pF sampling capacitor.
 Every analog block is on transistors, and the whole modulator does its job in ngspice at the four
 corners. The first integrator (ota and switchcap1) is drawn, clean in DRC and LVS, and every bench
 simulates it from its extracted layout. The other cells are simulated from their schematics with
-estimated wire loads. The real-number model, the decimator and the datasheet are not built yet,
-and are listed with the other open items in `signoff/pending`.
+estimated wire loads. A real-number SystemVerilog model, whose parameters come from block runs at
+the same corner, gives the SNDR, SFDR and dynamic range, and agrees with the transistors on the
+bitstream mean. The sinc3 decimator is synthesisable SystemVerilog, checked word by word in Icarus
+and routed on sg13g2_stdcell. The datasheet is doc/datasheet.md.
 
 ## Cells
 
@@ -39,10 +41,46 @@ Each leaf cell is one hand-written SPICE subcircuit in `circuit/`. `integrator1`
 | switchcap1 | VDD VSS INP INN REFP REFN VCMI VGP VGN OUTP OUTN PHI1 PHI1B PHI1E PHI2E DACP DACPB DACN DACNB | input and DAC transmission gates, virtual-ground switches, Cs1 1.0 pF and Ci1 5.0 pF from 0.5 pF cap_cmim units; drawn |
 | switchcap2 | as switchcap1, with VCMO, PHI2 and PHI2B | v1 gates, Cs2 250 fF with bottom plates to VCMO in phase 2, Cd2 100 fF, Ci2 1.0 pF, 0.3 pF output load |
 | rufsdm | VDD VSS CLK INP INN REFP REFN BS | the modulator |
+| sinc3 (rtl/sinc3.sv) | clk rst_n bs data[21:0] valid | decimator, SystemVerilog |
 
 Phase 1 is while CLK is high and phase 2 while it is low. The comparator decides when STROBE rises
 at the start of phase 1, and both integrators take the decision in phase 2. BS high means a
 decision of +1, which connects the P-side DAC plates to REFP and the N-side plates to REFN.
+
+## Model
+
+The real-number model (model/rufsdm_model.sv) runs once per clock cycle in Icarus. The input is
+sampled with its noise at the end of phase 1. At the end of phase 2 each integrator moves by the
+charge that its capacitors bring, through the amplifier's finite gain, then settles, and the
+comparator decides on v2 against its offset and its memory of the last decision.
+
+The charge balance at each virtual ground, from the end of phase 1 to the end of phase 2, is
+
+    v' + (1 + a + cp) e(v') = v + (1 + cp) e(v) + q
+
+where e(v) is the amplifier input needed to hold an output v, a the sum of the capacitor ratios
+switched in phase 2, cp the virtual-ground capacitance over Ci, and q the charge over Ci
+(a1 (x - y Vref) for the first integrator, a2 v1 - b2 y Vref for the second). Settling in phase 2
+starts with a kick of the output against the step, slews to within slew x tau of its target and
+ends on a single pole. The output is then clipped. Thermal noise is white at the input, and flicker
+noise is the sum of 18 one-pole sections, three a decade from 0.05 Hz, weighted to a 1/f density.
+
+| Parameter | Meaning | Block run (model bench and modulator bench) |
+|---|---|---|
+| a1, a2, b2 | capacitor ratios Cs1/Ci1, Cs2/Ci2, Cd2/Ci2 | bench/model_settling.sp, steps of both integrators over four cycles, least squares, less the static gain error |
+| error1, error2 | input needed for each output, -0.8 to 0.8 V | bench/model_gain1.sp and model_gain2.sp, gain of each amplifier as loaded in phase 2 against held output, integrated |
+| clip1, clip2 | output where the gain has fallen to a tenth | the same sweeps |
+| kick, slew, tau (each integrator) | phase-2 settling | bench/model_settling.sp, the largest steps, worst of each |
+| phase2_time | early phase-2 width | bench/model_settling.sp |
+| thermal, flicker | input-referred rms in 1 kHz (estimate) | bench/noise.sp with rufsdm.noise |
+| comparator_offset, comparator_hysteresis | flip point and decision memory at VCMO | bench/comparator_offset.sp, without mismatch |
+| parasitic1, parasitic2 | virtual-ground capacitance over Ci | estimates, 0.2 and 1.0 (about 1 pF of input-pair gate) |
+
+The model bench prints SNDR and SFDR of a 250 Hz tone at -6 dBFS over 2^18 cycles (Hann window,
+coherent bin, 1 kHz band with bins 0 to 2 left out) and the dynamic range. Dynamic range is the
+power of a full-scale sine over the in-band noise and distortion with a -60 dBFS input, that is the
+SNDR at -60 dBFS plus 60 dB. Noise comes from seeded generators with fixed seeds. The comparator's
+own noise and the second integrator's noise are not modelled.
 
 ## Results
 
@@ -155,13 +193,18 @@ point, and four modulator runs share the machine with the other benches. The ben
 | ngspice 45 | every bench |
 | IHP SG13G2 under `$PDK_ROOT` | models, cap_cmim, rppd and standard cells |
 | KLayout 0.30 and its Python module | the layout script, the pictures and the rule measurements |
-| Python 3 with pytest | measurement code and its tests |
+| Python 3 with pytest, numpy and matplotlib | measurement code and its tests, the spectrum, the datasheet's curves |
+| Icarus Verilog 13 | the real-number model, the decimator testbench and its reset test |
+| OpenROAD flow scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the decimator's place and route on sg13g2_stdcell |
 
 ## Use
 
     make sim        # every bench at tt; CORNER=ss VDD=1.08 TEMP=85 picks a corner and overrides it
     make layout     # draws ota and switchcap1, measures two kit rules, runs signoff/core.toml
     make check      # the Python tests, make layout, then signoff run signoff/rufsdm.toml
+    make model      # block runs and the model at tt: SNDR, SFDR, dynamic range, then SNDR against level
+    make decim      # the decimator testbench and reset test in Icarus, then its OpenROAD flow
+    make datasheet  # doc/datasheet.md and its curves from the last sign-off and model runs
     make crossings  # the block benches at six crossings outside the locked corners (not in CI)
 
 `make budget CS=1p` prints the noise, swing and settling budget, and `make test` runs the Python
@@ -175,9 +218,12 @@ cmfb_start and the offset bench start from .ic values with uic and solve no oper
 | Folder | Content |
 |---|---|
 | circuit | the cells and wiring levels |
-| bench | the benches and their shared includes |
+| model | the real-number SystemVerilog model and its testbench |
+| rtl | the sinc3 decimator |
+| flow | the decimator's OpenROAD configuration, constraints and hooks |
+| bench | the benches, their shared includes and the decimator's testbenches |
 | layout | the klayout.db script that draws the first integrator, and the picture script |
-| rufsdm | Python measurement code (noise integration, modulator run, budget, layout rules, crossings) |
+| rufsdm | Python measurement code (noise integration, modulator run, block runs, model runs, spectrum, decimator benches and flow, datasheet, budget, layout rules, crossings) |
 | tests | Python tests, and planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the open items |
-| doc | the design review, the crossings, the layout pictures and the notes on design failures |
+| doc | the datasheet, the design review, the crossings, the layout pictures and the notes on design failures |
