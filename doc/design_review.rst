@@ -87,8 +87,8 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
        netlist, with clean DRC and LVS, but the plan judged them on the schematic only, so a
        routing that took the margin from 61 to 57 degrees, or a layout that fails LVS, would pass.
      - serious
-     - The first integrator is to be drawn and judged in a configuration of kind analog that runs
-       ota_ac, int1_loop and noise on the extracted netlist at tt and two extremes with the same
+     - The first integrator is drawn and judged in a configuration of kind analog that runs
+       ota_ac, int1_loop and noise on the extracted netlist at every corner with the same
        limits.
      - signoff/core.toml: DRC, LVS and the rows ota_dc_gain, int1_phase_margin,
        int1_cm_phase_margin and noise_thermal on the extracted ota and switchcap1 at every corner
@@ -98,7 +98,7 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
        peaks, and a constant-gain model would still report about 78 dB.
      - moderate
      - ota_ac prints the incremental gain with the output held at +0.3 V and -0.3 V differential
-       (gain_swing_db). The model is to take gain and large-step settling against output over at
+       (gain_swing_db). The model takes gain and large-step settling against output over at
        least +-0.3 V, with the clipping level, as loaded in each integrator at the corner.
      - ota_ac.gain_swing_db, and the model bench, which sweeps each integrator's amplifier as loaded
        in phase 2 from -0.9 to +0.9 V of output and takes the input needed for each output and the
@@ -129,7 +129,7 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
        differential and v1 first steps about 0.2 V the wrong way, then slews back in about
        0.4 us (tt). A model with one gain and one linear time constant would miss the slewing.
      - moderate
-     - The model's phase-2 settling is to be a slewing part followed by a linear part, taken from
+     - The model's phase-2 settling is a slewing part followed by a linear part, taken from
        a large-step run of each integrator at the corner.
      - the model bench's settling run (bench/model_settling.sp) at every corner: the first
        integrator kicks 1.9 to 2.1 times its step the wrong way, slews at 0.63 to 1.39 V/us and is

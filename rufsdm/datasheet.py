@@ -220,6 +220,21 @@ def noise_plot(folder, path, caption):
     plt.close(figure)
 
 
+def layout_table(build):
+    """Outline area of each drawn cell, read from the GDS that layout/draw.py wrote."""
+    from rufsdm import layout_rules
+
+    lines = ["| Cell | Outline (um) | Area (um2) |", "|---|---|---|"]
+    for cell in ("ota", "switchcap1"):
+        try:
+            layout = layout_rules.read_layout(os.path.join(build, "layout", f"{cell}.gds"))
+        except layout_rules.LayoutRuleError as error:
+            raise DatasheetError(str(error)) from None
+        box = layout.top_cells()[0].dbbox()
+        lines.append(f"| {cell} | {box.width():.1f} by {box.height():.1f} | {box.width() * box.height():,.0f} |")
+    return "\n".join(lines)
+
+
 def pending_items(path):
     items = []
     with open(path) as handle:
@@ -326,8 +341,11 @@ The sinc3 filter has 382 taps and a gain of 2^21. Three integrators run at 256 k
 
 ## Layout
 
-The first integrator's amplifier and switched-capacitor network are drawn and extracted. The
-other cells are simulated from their schematics.
+The first integrator's amplifier and switched-capacitor network are drawn with the kit's cells,
+clean in the kit's DRC and LVS, and extracted ({run}). The other cells are simulated from their
+schematics with estimated wire loads.
+
+{layout_table(build)}
 
 ![ota layout](layout_ota.png)
 

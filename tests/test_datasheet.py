@@ -37,3 +37,8 @@ def test_printed_figure_must_appear_once(tmp_path):
     (tmp_path / "run.log").write_text("idd_ua = 10.5\nidd_ua = 11\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.printed(str(tmp_path), "idd_ua")
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.layout_table(str(tmp_path))
