@@ -81,7 +81,7 @@ def figures(root, folder, parameters):
     main = spectrum.analyse(samples, tone_bin)
     samples, tone_bin, _ = tone(image, folder, parameters, SMALL_DBFS, "small")
     return {"sndr_db": main.sndr_db, "sfdr_db": main.sfdr_db, "level_dbfs": main.level_dbfs,
-            "dr_db": spectrum.dynamic_range(samples, tone_bin), "v1_peak": peaks["v1_peak"],
+            "dr_db": spectrum.dynamic_range(samples, tone_bin, SMALL_DBFS), "v1_peak": peaks["v1_peak"],
             "v2_peak": peaks["v2_peak"], "clips": peaks["clips"]}
 
 

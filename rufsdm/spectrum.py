@@ -111,12 +111,10 @@ def analyse(samples, tone_bin, sample_rate=CLOCK_HZ, band_hz=BAND_HZ, full_scale
     if distortion <= 0:
         raise SpectrumError("no noise in the band, the record cannot be a modulator output")
 
-    # largest spur
+    # largest spur; one above the tone, as in a loop that oscillates, gives an sfdr below zero
     spurs = np.where(residue, power, 0.0)
     spur_bin = int(np.argmax(spurs))
     spur = spurs[spur_bin - SPUR_LOBE:spur_bin + SPUR_LOBE + 1].sum()
-    if spur >= signal:
-        raise SpectrumError(f"bin {spur_bin} holds more power than tone bin {tone_bin}")
 
     # noise without the in-band harmonics
     noise = residue.copy()
@@ -135,13 +133,14 @@ def analyse(samples, tone_bin, sample_rate=CLOCK_HZ, band_hz=BAND_HZ, full_scale
 
 
 # dynamic range is the power of a full-scale sine over the in-band noise and distortion of a
-# small input, that is the small input's sndr plus the magnitude of its measured level in dbfs
-def dynamic_range(samples, tone_bin, sample_rate=CLOCK_HZ, band_hz=BAND_HZ, full_scale=1.0):
-    result = analyse(samples, tone_bin, sample_rate, band_hz, full_scale)
-    if result.level_dbfs > SMALL_INPUT_DBFS:
+# small input, that is the small input's sndr plus the magnitude of its applied level in dbfs;
+# the applied level, not the measured one, so that a loop that loses the tone reads low
+def dynamic_range(samples, tone_bin, input_dbfs, sample_rate=CLOCK_HZ, band_hz=BAND_HZ, full_scale=1.0):
+    if not input_dbfs <= SMALL_INPUT_DBFS:
         raise SpectrumError(
-            f"input at {result.level_dbfs:.1f} dBFS, dynamic range needs one below {SMALL_INPUT_DBFS:g} dBFS")
-    return result.sndr_db - result.level_dbfs
+            f"input at {input_dbfs:g} dBFS, dynamic range needs one at or below {SMALL_INPUT_DBFS:g} dBFS")
+    result = analyse(samples, tone_bin, sample_rate, band_hz, full_scale)
+    return result.sndr_db - input_dbfs
 
 
 def is_prime(number):
@@ -172,13 +171,14 @@ def main(argv=None):
     parser.add_argument("--length", type=int, help="expected number of decisions")
     parser.add_argument("--small", metavar="FILE", help="bitstream of a small input, for the dynamic range")
     parser.add_argument("--small-tone-bin", type=int, help="tone bin of the small input, --tone-bin if not given")
+    parser.add_argument("--small-dbfs", type=float, default=-60.0, help="applied level of the small input")
     args = parser.parse_args(argv)
 
     try:
         result = analyse(read_bitstream(args.bitstream, args.length), args.tone_bin)
         if args.small:
             small_bin = args.tone_bin if args.small_tone_bin is None else args.small_tone_bin
-            dr = dynamic_range(read_bitstream(args.small, args.length), small_bin)
+            dr = dynamic_range(read_bitstream(args.small, args.length), small_bin, args.small_dbfs)
     except SpectrumError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

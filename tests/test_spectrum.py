@@ -55,6 +55,16 @@ def test_third_harmonic_sets_the_sfdr():
     assert result.snr_db > result.sndr_db + 20
 
 
+def test_spur_above_the_tone_gives_a_negative_sfdr():
+    # a loop that oscillates: an in-band spur 10 dB above a -60 dBFS tone
+    tone = 1e-3 * np.sin(2 * np.pi * BIN * np.arange(N) / N)
+    spur = 1e-3 * 10 ** (10 / 20) * np.sin(2 * np.pi * 400 * np.arange(N) / N)
+    result = spectrum.analyse(tone + spur + noise(1e-7), BIN)
+    assert result.spur_bin == 400
+    assert result.sfdr_db == pytest.approx(-10.0, abs=0.1)
+    assert result.sndr_db == pytest.approx(-10.0, abs=0.1)
+
+
 def test_doubling_the_amplitude_adds_6_db():
     floor = noise(1e-4)
     small = spectrum.analyse(sine(0.25) + floor, BIN)
@@ -95,8 +105,15 @@ def test_bad_records_fail():
         spectrum.analyse(sine(0.5)[:-1], BIN)
     with pytest.raises(spectrum.SpectrumError):
         spectrum.analyse(np.zeros(N), BIN)
-    with pytest.raises(spectrum.SpectrumError):
-        spectrum.analyse(sine(0.5) + noise(1e-4), 131)
+
+
+
+def test_wrong_tone_bin_reads_far_below_zero():
+    # the tone lies outside the bins analysed, so it counts as distortion and no row can pass
+    result = spectrum.analyse(sine(0.5) + noise(1e-4), 131)
+    assert result.spur_bin == BIN
+    assert result.sndr_db < -40
+    assert result.sfdr_db < -40
 
 
 def test_ideal_loop_gives_the_planned_sqnr():
@@ -112,10 +129,14 @@ def test_dynamic_range_of_a_small_input():
     amplitude, sigma = 1e-3, 4e-3
     share = ((4096 - 3 + 1) - 5) / (count / 2)
     expected = 10 * math.log10(0.5 / (sigma ** 2 * share))
-    dr = spectrum.dynamic_range(sine(amplitude, 809, count) + noise(sigma, count), 809)
+    dr = spectrum.dynamic_range(sine(amplitude, 809, count) + noise(sigma, count), 809, -60.0)
     assert dr == pytest.approx(expected, abs=0.2)
+    # a loop that loses 10 dB of the small tone reads 10 dB less dynamic range; the noise in
+    # the tone's bins moves the tone power by about 0.2 dB rms at this level
+    lost = spectrum.dynamic_range(sine(amplitude * 10 ** (-10 / 20), 809, count) + noise(sigma, count), 809, -60.0)
+    assert lost == pytest.approx(expected - 10.0, abs=0.6)
     with pytest.raises(spectrum.SpectrumError):
-        spectrum.dynamic_range(sine(0.5, 809, count) + noise(sigma, count), 809)
+        spectrum.dynamic_range(sine(0.5, 809, count) + noise(sigma, count), 809, -6.0)
 
 
 def test_coherent_bin_is_an_odd_prime_near_the_frequency():
