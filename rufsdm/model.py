@@ -33,7 +33,7 @@ def amplitude(level_dbfs):
 
 
 def compile_model(root, folder):
-    image = os.path.join(folder, "model.vvp")
+    image = os.path.abspath(os.path.join(folder, "model.vvp"))
     sources = [os.path.join(root, path) for path in SOURCES]
     log_path = os.path.join(folder, "model_build.log")
     with open(log_path, "w") as handle:
@@ -46,8 +46,10 @@ def compile_model(root, folder):
 
 def simulate(image, folder, name, parameters, cycles, tone_bin=0, peak_v=0.0, dc_v=0.0, seed=SEED):
     """One model run; the bitstream goes to NAME.bits and the run's peaks are returned."""
-    bits = os.path.join(folder, f"{name}.bits")
-    command = ["vvp", "-n", image, f"+params={parameters}", f"+bits={bits}", f"+cycles={cycles}",
+    # the run starts in folder, so every path it is given is absolute
+    bits = os.path.abspath(os.path.join(folder, f"{name}.bits"))
+    command = ["vvp", "-n", os.path.abspath(image), f"+params={os.path.abspath(parameters)}",
+               f"+bits={bits}", f"+cycles={cycles}",
                f"+tone_bin={tone_bin}", f"+amplitude={peak_v:.9g}", f"+dc={dc_v:.9g}", f"+seed={seed}"]
     log_path = os.path.join(folder, f"{name}.log")
     try:

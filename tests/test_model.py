@@ -87,6 +87,16 @@ def test_mean_at_dc_matches_the_input(tmp_path):
     assert model.mean_at_dc(ROOT, str(tmp_path), str(path)) == pytest.approx(0.4, abs=0.012)
 
 
+def test_relative_folder_runs(tmp_path, monkeypatch):
+    # make model names its folder from the project's root
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "model.params").write_text("")
+    monkeypatch.chdir(tmp_path)
+    image = model.compile_model(ROOT, "out")
+    bits, _ = model.simulate(image, "out", "relative", "out/model.params", 64)
+    assert len(spectrum.read_bitstream(bits, 64)) == 64
+
+
 @pytest.mark.parametrize("text", ["a1 0\n", "nonsense 0 1.0\n", "a1 0 x\n"])
 def test_bad_parameter_files_fail(image, tmp_path, text):
     path = tmp_path / "model.params"
