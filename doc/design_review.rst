@@ -33,7 +33,8 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
        its outputs or inputs. The model takes each integrator's figures from runs of that integrator.
      - cmfb_start rows, the end-of-run check of the modulator bench, and the model bench, which
        takes a1, a2 and b2 from a large-step run of both integrators. The planted fault
-       cd2_reference_swap (no Cd2 feedback, mean unchanged) takes SNDR to 49.8 dB at tt
+       cd2_reference_swap (no Cd2 feedback, mean unchanged) takes the model's SNDR to 22.7 to
+       49.9 dB over the four corners (faults in the CI run of commit 744554d)
    * - R3
      - Only phase 2 was frozen for the loop margins. In phase 1 the feedback factor is higher (0.94
        against 0.76) and the load lighter, so a loop with 60 degrees in phase 2 had about 43 in
@@ -133,4 +134,5 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
        a large-step run of each integrator at the corner.
      - the model bench's settling run (bench/model_settling.sp) at every corner: the first
        integrator kicks 1.9 to 2.1 times its step the wrong way, slews at 0.63 to 1.39 V/us and is
-       within 1 % after 320 to 755 ns of a 1.92 us phase (schematic sim of this tree)
+       within 1 % after 320 to 755 ns of a 1.92 us phase (model bench in the CI run of commit
+       744554d, on the extracted first integrator)

@@ -31,6 +31,13 @@ def test_characteristics_put_each_corner_in_its_column(tmp_path):
     assert [cell.strip() for cell in row[4:8]] == ["64.00", "", "", "62.70"]
 
 
+def test_mismatch_row_sits_at_its_corner(tmp_path):
+    path = write_values(tmp_path / "values.csv", 'offset,"tt, sigma of 30 samples",0.386,mV,schematic\n')
+    table = datasheet.characteristics([("offset", "offset", "Offset", "reported", "mV")], datasheet.read_values(path))
+    row = table.splitlines()[-1].split("|")
+    assert [cell.strip() for cell in row[4:8]] == ["0.386", "", "", ""]
+
+
 def test_printed_figure_must_appear_once(tmp_path):
     (tmp_path / "run.log").write_text("idd_ua = 10.5\n")
     assert datasheet.printed(str(tmp_path), "idd_ua") == 10.5
@@ -42,3 +49,23 @@ def test_printed_figure_must_appear_once(tmp_path):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.layout_table(str(tmp_path))
+
+
+def test_flow_summary_needs_every_line(tmp_path):
+    folder = tmp_path / "signoff" / "rufsdm" / "spec" / "decim_flow" / "tt" / "orfs"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.flow_summary(str(tmp_path))
+    folder.mkdir(parents=True)
+    (folder / "summary.txt").write_text("slow: setup 1752.341 ns, hold 0.379 ns\ncells 1479, cell area 21860 um2\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.flow_summary(str(tmp_path))
+    (folder / "summary.txt").write_text("slow: setup 1752.341 ns, hold 0.379 ns\n"
+                                        "fast: setup 1752.819 ns, hold 0.160 ns\ncells 1479, cell area 21860 um2\n")
+    assert datasheet.flow_summary(str(tmp_path)).splitlines()[1] == "- fast: setup 1752.819 ns, hold 0.160 ns"
+
+
+def test_noise_curve_is_in_nv_per_root_hz(tmp_path):
+    lines = "".join(f"{10 ** (k / 4):.6e} 2.5e-07\n" for k in range(12))
+    (tmp_path / "noise_amplifier.txt").write_text(lines)
+    density = datasheet.noise_plot(str(tmp_path), str(tmp_path / "noise.png"), "test")
+    assert density[0] == pytest.approx(250.0)

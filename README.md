@@ -84,14 +84,15 @@ own noise and the second integrator's noise are not modelled.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e0e02e5 with an empty HOME, whose
-circuits, layout script and benches are those of this tree. It ran `make check`: the layout, then
-`signoff run signoff/core.toml` (SIGNOFF PASS, DRC, LVS and the five rows on the extracted first
-integrator) and `signoff run signoff/rufsdm.toml` (SIGNOFF OPEN, 32 of 39 rows met, the seven open
-rows being the model's and the decimator's, all on `signoff/pending`). The schematic lines of the
-first table are from `signoff sim signoff/rufsdm.toml ota_ac int1_loop noise --schematic` on the
-same tree, where the drawn cells carry no wire loads. Noise figures are estimates from .noise and
-kT/C, because ngspice's devices are silent in transient.
+The figures below come from `.ci/run` on a clean clone of commit 744554d with an empty HOME. It ran
+`make check`: the Python tests, the layout, then `signoff run signoff/core.toml` (SIGNOFF PASS,
+DRC, LVS and the five rows on the extracted first integrator) and `signoff run
+signoff/rufsdm.toml` (SIGNOFF PASS, 39 of 39 rows met, the three planted faults caught). The
+schematic lines of the first table are from `signoff sim signoff/rufsdm.toml ota_ac int1_loop
+noise --schematic` on commit e0e02e5, whose circuits are those of this tree, where the drawn cells
+carry no wire loads. Noise figures are estimates from .noise and kT/C, because ngspice's devices
+are silent in transient. Each figure is marked with what was simulated: the extracted first
+integrator, schematics, the model or the logic.
 
 ### First integrator
 
@@ -130,13 +131,53 @@ are schematics.
 | Common-mode error after 20 cycles, high-rail start (mV) | <= 20 | 16.5 | 14.2 | 13.9 | 18.4 |
 | Common mode at release from the rail, worst start (mV) | <= 50 | 21.4 | 17.9 | 16.9 | 25.3 |
 | Bitstream mean at +0.2 V, cycles 21 to 200 | 0.38 to 0.42 | 0.400 | 0.411 | 0.400 | 0.389 |
+| Model's mean, same input and cycles | | 0.400 | 0.400 | 0.400 | 0.411 |
+| Model against transistors, mean error | <= 0.025 | 0.000 | 0.011 | 0.000 | 0.022 |
 | Power of analog blocks and clock generator (uW) | <= 170 at tt | 31.0 | 20.1 | 28.9 | 49.4 |
 
 The project's own rows (frozen operating points within 20 mV of VCMO, clock non-overlap and early
 lead, comparator decisions, bias supply) were met at every corner in the same run. The high-rail
-start of cmfb_start at ff_hot is the tightest binding figure, 18.4 mV against 20 mV. One operating
+start of cmfb_start at ff_hot is the tightest binding figure, 18.4 mV against 20 mV, and the
+model's agreement at ff_hot the next, 0.022 against 0.025: two decisions in 180. One operating
 point of int1_loop at ss_cold, the one that drives the CMFB control node for a loop that the
 figures do not use, converged only through ngspice's transient fallback, and signoff notes it.
+
+### Model
+
+The model bench runs its block runs at each corner on the extracted first integrator and the
+other cells' schematics, writes the parameters, and runs the model over 2^18 cycles with a 250 Hz
+tone at -6 dBFS and again at -60 dBFS for the dynamic range.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| SNDR at -6 dBFS, 1 kHz band (dB) | >= 76 | 79.1 | 79.3 | 78.6 | 78.3 |
+| SFDR (dB) | >= 85 | 91.9 | 92.2 | 93.0 | 91.4 |
+| Dynamic range (dB) | >= 82 | 85.3 | 85.7 | 84.8 | 84.9 |
+| First integrator's clipping level, differential (V) | | 0.845 | 0.763 | 0.681 | 0.848 |
+| First integrator's kick at phase 2, times its step | | 2.00 | 2.07 | 2.04 | 1.90 |
+| First integrator's slew rate (V/us) | | 0.91 | 0.63 | 0.89 | 1.39 |
+| First integrator within 1 % of its step (ns, of a 1.92 us phase) | | 499 | 755 | 525 | 320 |
+| Comparator's flip-point shift between a -1 and a +1 decision (mV) | | 1.13 | 0.63 | 0.75 | 1.13 |
+
+The SNDR is 2 to 3 dB over the limit at every corner. At tt the first integrator's 15.2 uV of
+thermal and 7.7 uV of flicker noise against the 177 mV rms tone allow 80.3 dB, and the ideal
+loop's quantisation noise 84.6 dB (tests/test_spectrum.py), which together give 79.0 dB.
+
+### Decimator
+
+`make decim`, and the decim and decim_flow benches in the same CI run, which do not depend on a
+corner.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Words unlike the direct convolution with the 382 taps, of 112 (48 at 0.2 V DC, 64 of a 300 Hz tone) | 0 | 0 |
+| Unknown outputs after a reset in operation | 0 | 0 |
+| Worst setup slack, slow and fast libraries, 5 % derate (ns) | >= 0 | 1752.3 |
+| Worst hold slack, slow and fast libraries, 5 % derate (ns) | >= 0 | 0.160 |
+| Route violations | 0 | 0 |
+| Cells and cell area | | 1479 cells, 21,860 um2 |
+
+The planted logic fault sinc3_comb_short, one comb's delay a word short, was caught by the bench.
 
 ### Offset
 
@@ -150,9 +191,9 @@ REFP equal to REFN), in the same CI run.
 | Comparator offset at VCMO (mV) | 5.4 | 20.1 | -38.5 to 42.6 |
 
 The comparator also remembers its last decision by about 0.56 mV (a flip point of -0.56 mV after a
--1 decision and +0.56 mV after a +1, printed as `comparator_offset.hysteresis_mv`). The model will
-take both comparator figures. Referred to the modulator's input they are divided by the gain of
-the two integrators.
+-1 decision and +0.56 mV after a +1, printed as `comparator_offset.hysteresis_mv`). The model
+takes the flip point and the memory from the comparator's run without mismatch at each corner.
+Referred to the modulator's input they are divided by the gain of the two integrators.
 
 ### Crossings
 
@@ -177,13 +218,17 @@ in `make layout`; the kit's DRC deck is the gate. The pictures were written by
 
 ### Run time
 
-The whole `.ci/run` took 21.3 minutes on 8 cores, 1279 s from its start to the last verdict. The
-transistor modulator runs once per corner, 200 cycles on one thread, alongside the other benches:
-it took 1180 s at tt, 1150 s at ss_cold, 1133 s at ss_hot and 1160 s at ff_hot (figure
-`modulator.runtime_s`). That misses the plan's 15 minutes for one run, against 643 to 675 s for
-the schematic first circuit. The larger amplifier and the extracted capacitance add to each time
-point, and four modulator runs share the machine with the other benches. The bench's own limit is
-25 minutes.
+The whole `.ci/run` took 1769 s (29.5 minutes) on 8 cores, against the aim of 30 minutes: 1246 s
+for the rufsdm rows and 387 s for its three planted faults. The transistor modulator runs once per
+corner, 200 cycles on one thread, alongside the other benches: it took 1062 s at tt, 1051 s at
+ss_cold, 1034 s at ss_hot and 1038 s at ff_hot (figure `modulator.runtime_s`). That misses the
+plan's 15 minutes for one run, against 643 to 675 s for the schematic first circuit, and stays
+on `signoff/pending`. The larger amplifier and the extracted capacitance add to each time point,
+and four modulator runs share the machine with the other benches. The bench's own limit is 30
+minutes, for the transistor run, its block runs and the model together. The same benches ran
+slower in an earlier CI run of commit 60a9518 (1442 to 1604 s, 2519 s in all), so the margin to
+30 minutes depends on the machine. `make model` took about 14 minutes at tt, most of it the
+sweep of eleven levels.
 
 ## Tools
 
