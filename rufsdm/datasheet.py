@@ -12,7 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from rufsdm import noise, spectrum  # noqa: E402
+from rufsdm import blocks, noise, spectrum  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CORNER_TEXT = {
@@ -137,9 +137,11 @@ def printed(folder, name):
         path = os.path.join(folder, log)
         if os.path.exists(path):
             with open(path) as handle:
-                found = [line.split("=", 1)[1] for line in handle if line.split("=")[0].strip() == name]
-            if len(found) == 1:
-                return float(found[0])
+                text = handle.read()
+            try:
+                return blocks.printed(text, name)
+            except blocks.BlockError:
+                continue
     raise DatasheetError(f"{name} is not printed once in {folder}")
 
 
