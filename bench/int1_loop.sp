@@ -1,6 +1,7 @@
 first integrator frozen in each phase, loop broken at the amplifier outputs
 vdd vdd 0 {vdd}
 .include phases.inc
+.include ../circuit/integrator1.sp
 
 * input at the reference midpoint, 1 kohm per side
 vinp sp 0 0.6
@@ -11,6 +12,7 @@ ibias ib 0 1u
 
 * amplifier and the break
 xota vdd 0 vgn vgp op on ib vcmo cmc phi1 phi1b phi2 phi2b ota
+xjoint 0 vgp vgn op on joint1
 vtp op lp dc 0 ac 0
 vtn on ln dc 0 ac 0 180
 itp 0 lp dc 0 ac 0

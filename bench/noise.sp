@@ -1,6 +1,7 @@
 first integrator frozen in each phase, noise of the charge at the virtual ground
 vdd vdd 0 {vdd}
 .include phases.inc
+.include ../circuit/integrator1.sp
 
 * input at the reference midpoint, 1 kohm per side, source noise not counted
 vinp sp 0 dc 0.6 ac 1
@@ -11,6 +12,7 @@ ibias ib 0 1u
 
 * first integrator, the second one's sampling network as load
 xota vdd 0 vgn vgp op on ib vcmo cmc phi1 phi1b phi2 phi2b ota
+xjoint 0 vgp vgn op on joint1
 vlp op lp 0
 vln on ln 0
 xsc vdd 0 inp inn refp refn vcmi vgp vgn lp ln phi1 phi1b phi1e phi2e dacp dacpb dacn dacnb switchcap1

@@ -1,10 +1,12 @@
 first-integrator amplifier at vcmo, loaded as in phase 2
 vdd vdd 0 {vdd}
 .include phases.inc
+.include ../circuit/integrator1.sp
 ibias ib 0 1u
 
 * amplifier; its p-path virtual ground is the inverting input
 xota vdd 0 vgn vgp op on ib vcmo cmc phi1 phi1b phi2 phi2b ota
+xjoint 0 vgp vgn op on joint1
 vlp op lp 0
 vln on ln 0
 

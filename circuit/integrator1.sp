@@ -2,4 +2,15 @@
 * the p path's virtual ground is the inverting input, so outp follows inp
 xsc VDD VSS INP INN REFP REFN VCMI VGP VGN OUTP OUTN PHI1 PHI1B PHI1E PHI2E DACP DACPB DACN DACNB switchcap1
 xota VDD VSS VGN VGP OUTP OUTN IBIAS VCMO CMC PHI1 PHI1B PHI2 PHI2B ota
+xjoint VSS VGP VGN OUTP OUTN joint1
+.ends
+
+* The ota and switchcap1 are drawn as two cells whose pins lie about 170 um apart, so the
+* wires between them are estimated until integrator1 is drawn as one cell. Benches that
+* split the integrator place this on the amplifier side of their break.
+.subckt joint1 VSS VGP VGN OUTP OUTN
+xwvgp VGP VSS cparasitic c=20f ; 170 um on metal3, about 0.1 fF/um with crossings
+xwvgn VGN VSS cparasitic c=20f ; as vgp
+xwoutp OUTP VSS cparasitic c=20f ; as vgp
+xwoutn OUTN VSS cparasitic c=20f ; as vgp
 .ends

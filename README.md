@@ -20,8 +20,11 @@ ratio, and that count sizes the 1 pF sampling capacitor.
 ```
 
 Every analog block is on transistors, and the whole modulator does its job in ngspice at the four
-corners. The first integrator (ota and switchcap1) is drawn, clean in DRC and LVS, and every bench
-simulates it from its extracted layout. The other cells are simulated from their schematics with
+corners. The first integrator's two cells (ota and switchcap1) are drawn, clean in DRC and LVS,
+and every bench simulates them from their extracted layout. They are drawn apart, as two cells, so
+the wires that join them (both virtual grounds and both outputs, about 170 um) are not drawn. The
+joint1 subcircuit in circuit/integrator1.sp gives each of them an estimated 20 fF until
+integrator1 is drawn as one cell. The other cells are simulated from their schematics with
 estimated wire loads. A real-number SystemVerilog model, whose parameters come from block runs at
 the same corner, gives the SNDR, SFDR and dynamic range, and agrees with the transistors on the
 bitstream mean. The sinc3 decimator is synthesisable SystemVerilog, checked word by word in Icarus
@@ -210,7 +213,9 @@ Every row was met; doc/crossings.rst has the table and the run.
 
 The tie distances and the spacing beside wide metal are printed by `python3 -m rufsdm.layout_rules`
 in `make layout`; the kit's DRC deck is the gate. The pictures were written by
-`layout/pictures.py` (`make layout-pictures`) from the GDS that layout/draw.py draws.
+`layout/pictures.py` (`make layout-pictures`) from the GDS that layout/draw.py draws. The two
+cells are placed apart and the wiring between them is not drawn. Its load is estimated in
+circuit/integrator1.sp.
 
 ![switchcap1](doc/layout_switchcap1.png)
 
