@@ -6,6 +6,9 @@ module decim_reset_tb;
     localparam int RATIO = 128;
     localparam int WORDS_BEFORE = 10;
     localparam int WORDS_AFTER = 8;
+    localparam int TAPS = 3 * (RATIO - 1) + 1;
+    localparam int LATENCY = 3;
+    localparam int HISTORY = ((WORDS_BEFORE > WORDS_AFTER ? WORDS_BEFORE : WORDS_AFTER) + 2) * RATIO;
 
     logic clk = 1'b0;
     logic modulator_rst_n;
@@ -44,6 +47,83 @@ module decim_reset_tb;
     always @(negedge clk)
         if (released && valid === 1'b1) words_after++;
 
+    // Every word after a release, the first and the second, against the direct convolution of the
+    // bits taken since that release, as in decim_tb: the decimator starts from zero, as if the
+    // bits before the release had been zeros.
+    longint taps [TAPS];
+
+    initial begin
+        longint box [RATIO];
+        longint twice [2 * RATIO - 1];
+
+        foreach (box[i]) box[i] = 1;
+        foreach (twice[i]) twice[i] = 0;
+        foreach (taps[i]) taps[i] = 0;
+        foreach (box[i]) foreach (box[j]) twice[i + j] += box[i] * box[j];
+        foreach (twice[i]) foreach (box[j]) taps[i + j] += twice[i] * box[j];
+    end
+
+    // own copy of the input register
+    logic bit_q;
+
+    always @(negedge clk or negedge rst_n)
+        if (!rst_n) bit_q <= 1'b0;
+        else        bit_q <= bs;
+
+    // bit record, one entry per rising edge since the last release
+    bit history [HISTORY];
+    int edges = 0;
+    logic armed = 1'b0;
+    int releases = 0;
+
+    always @(negedge rst_n) begin
+        edges = 0;
+        armed = 1'b1;
+    end
+
+    always @(posedge rst_n)
+        if (armed) releases++;
+
+    always @(posedge clk)
+        if (armed && rst_n && edges < HISTORY) begin
+            history[edges] = bit_q;
+            edges++;
+        end
+
+    function automatic longint convolve(int last);
+        longint sum = 0;
+        for (int k = 0; k < TAPS && k <= last; k++)
+            sum += taps[k] * history[last - k];
+        return sum;
+    endfunction
+
+    int reset_failures = 0;
+    int shown = 0;
+    int checked_before = 0;
+    int checked_after = 0;
+    bit due;
+    longint expected;
+
+    always @(negedge clk)
+        if (armed && rst_n && edges > 0) begin
+            due = (edges % RATIO == 0);
+            expected = due ? convolve(edges - 1 - LATENCY) : 0;
+
+            if (edges >= HISTORY || valid !== due || (due && data !== expected[21:0])) begin
+                reset_failures++;
+                if (shown < 5) begin
+                    $display("release %0d, edge %0d: valid %b data %0d, expected valid %b data %0d",
+                             releases, edges, valid, data, due, expected);
+                    shown++;
+                end
+            end
+
+            if (due) begin
+                if (releases == 1) checked_before++;
+                else checked_after++;
+            end
+        end
+
     // run
     initial begin
         modulator_rst_n = 1'b1;
@@ -67,7 +147,14 @@ module decim_reset_tb;
 
         $display("samples = %0d, words after the second reset = %0d", samples, words_after);
         if (words_after != WORDS_AFTER) $fatal(1, "expected %0d words after the second reset", WORDS_AFTER);
+        if (releases != 2 || checked_before != WORDS_BEFORE || checked_after != WORDS_AFTER) begin
+            $display("%0d releases, %0d and %0d words checked", releases, checked_before, checked_after);
+            reset_failures++;
+        end
+        $display("words checked = %0d (%0d after the first release, %0d after the second reset)",
+                 checked_before + checked_after, checked_before, checked_after);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("reset_failures = %0d", reset_failures);
         $display("decim_reset_tb finished");
         $finish;
     end

@@ -1,4 +1,4 @@
-"""Decimator benches in Icarus: bit-exact words against the sinc3 taps, and outputs through a reset."""
+"""Decimator benches in Icarus: bit-exact words against the sinc3 taps, and words through a reset."""
 
 import argparse
 import os
@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 SOURCES = ["rtl/sinc3.sv", "model/rufsdm_model.sv"]
-BENCHES = [("decim_tb", "failures"), ("decim_reset_tb", "unknown_outputs")]
+BENCHES = [("decim_tb", ["failures"]), ("decim_reset_tb", ["unknown_outputs", "reset_failures"])]
 TIMEOUT_S = 600
 
 
@@ -40,12 +40,12 @@ def tool(command, log_path, folder):
         return handle.read()
 
 
-def run(root, folder, bench, name):
+def run(root, folder, bench, names):
     image = os.path.join(folder, f"{bench}.vvp")
     sources = [os.path.join(root, path) for path in SOURCES + [f"bench/{bench}.sv"]]
     tool(["iverilog", "-g2012", "-s", bench, "-o", image, *sources], os.path.join(folder, f"{bench}_build.log"), folder)
     log = tool(["vvp", "-n", image], os.path.join(folder, f"{bench}.log"), folder)
-    return figure(log, bench, name)
+    return {name: figure(log, bench, name) for name in names}
 
 
 def main(argv=None):
@@ -60,8 +60,8 @@ def main(argv=None):
     figures = {}
     try:
         os.makedirs(folder, exist_ok=True)
-        for bench, name in BENCHES:
-            figures[name] = run(os.getcwd(), os.path.abspath(folder), bench, name)
+        for bench, names in BENCHES:
+            figures.update(run(os.getcwd(), os.path.abspath(folder), bench, names))
     except (OSError, RunError) as error:
         print(f"decim: {error}", file=sys.stderr)
         return 1

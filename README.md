@@ -168,19 +168,24 @@ loop's quantisation noise 84.6 dB (tests/test_spectrum.py), which together give 
 
 ### Decimator
 
-`make decim`, and the decim and decim_flow benches in the same CI run, which do not depend on a
-corner.
+The Icarus rows are from the decim bench and the flow rows from the decim_flow bench, both in the
+same CI run. Neither depends on a corner.
 
 | Figure | Limit | Value |
 |---|---|---|
-| Words unlike the direct convolution with the 382 taps, of 112 (48 at 0.2 V DC, 64 of a 300 Hz tone) | 0 | 0 |
+| Words unlike the direct convolution with the 382 taps, of 136 (48 at 0.2 V DC, 64 of a 300 Hz tone, 8 each of all ones, all zeros and alternating bits) | 0 | 0 |
+| Words after each release unlike the convolution of the bits since it, of 18 (10 after power-up, 8 after a reset in operation) | 0 | 0 |
 | Unknown outputs after a reset in operation | 0 | 0 |
 | Worst setup slack, slow and fast libraries, 5 % derate (ns) | >= 0 | 1752.3 |
 | Worst hold slack, slow and fast libraries, 5 % derate (ns) | >= 0 | 0.160 |
 | Route violations | 0 | 0 |
 | Cells and cell area | | 1479 cells, 21,860 um2 |
 
-The planted logic fault sinc3_comb_short, one comb's delay a word short, was caught by the bench.
+The five settled words of each driven segment must also be exactly 2^21, 0 and 2^20. The 12 words
+whose taps span two segments are checked against the convolution like the rest.
+
+The planted logic fault sinc3_comb_short makes the third comb's delay register load the first
+comb's output instead of the second's. The bench catches it with 134 failing words.
 
 ### Offset
 
