@@ -10,7 +10,7 @@ CROSSING_BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockg
 corner_name = $(or $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(if $(filter tt,$(CORNER)),tt),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot),$(error unknown CORNER $(CORNER)))
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim budget test crossings layout-draw layout-pictures layout model decim datasheet check
+.PHONY: sim budget test crossings layout-draw layout-pictures layout model deck-compare decim datasheet check
 
 # every bench runs; the exit status says whether any row was missed or not measured
 sim:
@@ -46,6 +46,13 @@ layout: layout-draw
 model:
 	signoff sim $(CONFIG) model --corner $(corner_name) --out build/signoff/model
 	python3 -m rufsdm.model sweep --params build/signoff/model/spec/model/$(corner_name)/model.params --out build/model
+
+# the modulator bench's deck against its reference (no deck options, transistors unmerged) at tt,
+# 200 cycles each, decision by decision and v1 and v2 at every phase end
+deck-compare:
+	signoff sim $(CONFIG) modulator --corner tt
+	python3 -m rufsdm.modulator --compare build/signoff/rufsdm.sim.modulator/spec/modulator/tt \
+		--out build/modulator_compare
 
 # decimator testbench and reset test in icarus, then the openroad flow
 decim:

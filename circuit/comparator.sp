@@ -24,6 +24,9 @@ xsetn BS BSB OUTN VDD VSS sg13g2_nand2_1 ; sets bs when outn falls
 xsetp BSB BS OUTP VDD VSS sg13g2_nand2_1 ; as xsetn, for bsb
 
 * wire estimates
+xwtail TAIL VSS cparasitic c=2f ; tail drain to both pair sources
+xwdp DRAINP VSS cparasitic c=1f ; pair drain to latch source and precharge
+xwdn DRAINN VSS cparasitic c=1f ; as drainp
 xwon OUTN VSS cparasitic c=2f ; local latch node
 xwop OUTP VSS cparasitic c=2f ; as outn
 xwbs BS VSS cparasitic c=10f ; route to clockgen and decimator

@@ -28,6 +28,10 @@ module rufsdm_model #(
     real parasitic1 = 0.2;      // virtual-ground capacitance over Ci1
     real parasitic2 = 1.0;      // virtual-ground capacitance over Ci2
 
+    // static transfer of the first sampling path, beyond its gain (1/V, 1/V^2)
+    real transfer2 = 0.0;
+    real transfer3 = 0.0;
+
     // amplifiers
     real error1 [POINTS];
     real error2 [POINTS];
@@ -57,6 +61,8 @@ module rufsdm_model #(
     real x = 0.0;
     real v1_peak = 0.0;
     real v2_peak = 0.0;
+    real v1_swing = 0.0;        // largest |v1| within phase 2, kick included
+    real v2_swing = 0.0;
     int  y = -1;
     int  clips = 0;
     integer seed = SEED;
@@ -99,6 +105,8 @@ module rufsdm_model #(
             "b2":                    b2 = value;
             "parasitic1":            parasitic1 = value;
             "parasitic2":            parasitic2 = value;
+            "transfer2":             transfer2 = value;
+            "transfer3":             transfer3 = value;
             "error1":                error1[index] = value;
             "error2":                error2[index] = value;
             "clip1":                 clip1 = value;
@@ -219,10 +227,21 @@ module rufsdm_model #(
         return v;
     endfunction
 
+    // the sampling path's static transfer; its linear part is already in a1
+    function automatic real transferred(input real v);
+        return v + transfer2 * v * v + transfer3 * v * v * v;
+    endfunction
+
     // phase 1 ends: the input is sampled with its noise
     always @(negedge clk)
         if (rst_n)
             x = vin + thermal * $sqrt(OSR) * gaussian() + flicker_sample();
+
+    // the output's farthest point in phase 2: the kick goes the wrong way by kick times the step
+    function automatic real reach(input real start, input real target, input real next, input real kick);
+        return $abs(start + kick * (target - start)) > $abs(next) ? $abs(start + kick * (target - start))
+                                                                     : $abs(next);
+    endfunction
 
     // phase 2 ends, then the comparator decides on v2
     always @(posedge clk or negedge rst_n) begin : cycle
@@ -233,10 +252,12 @@ module rufsdm_model #(
             y = -1;
             bs <= 1'b0;
         end else begin
-            target1 = static_output(1, v1, a1 * (x - y * VREF), a1, parasitic1);
+            target1 = static_output(1, v1, a1 * (transferred(x) - y * VREF), a1, parasitic1);
             target2 = static_output(2, v2, a2 * v1 - b2 * y * VREF, a2 + b2, parasitic2);
             next1 = clipped(settled_output(v1, target1, kick1, slew1, tau1), clip1);
             next2 = clipped(settled_output(v2, target2, kick2, slew2, tau2), clip2);
+            if (reach(v1, target1, next1, kick1) > v1_swing) v1_swing = reach(v1, target1, next1, kick1);
+            if (reach(v2, target2, next2, kick2) > v2_swing) v2_swing = reach(v2, target2, next2, kick2);
             v1 = next1;
             v2 = next2;
             if ($abs(v1) > v1_peak) v1_peak = $abs(v1);

@@ -48,6 +48,10 @@ module rufsdm_tb;
 
         $display("v1_peak = %.4f", dut.v1_peak);
         $display("v2_peak = %.4f", dut.v2_peak);
+        $display("v1_swing = %.4f", dut.v1_swing);
+        $display("v2_swing = %.4f", dut.v2_swing);
+        $display("clip1 = %.4f", dut.clip1);
+        $display("clip2 = %.4f", dut.clip2);
         $display("clips = %0d", dut.clips);
         $display("model run complete");
         $finish;

@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 from rufsdm import modulator, noise
 
 PERIOD_S = 3.90625e-6
@@ -22,6 +24,12 @@ SAMPLE_IN_PHASE1_S = 1.85e-6
 KICK_WINDOW_S = 300e-9
 GRID_S = 0.5e-9
 SECOND_STEP_MIN_V = 0.04
+
+# static transfer of the first integrator
+IDEAL_A1 = 0.2
+TRANSFER_MIN_LEVELS = 9
+TRANSFER_CONDITION_MAX = 100.0
+HARMONIC_PEAK_V = 0.25
 
 # virtual-ground capacitance over Ci, estimates: about 1 pF of input-pair gate against 5 pF and 1 pF
 PARASITIC = {1: 0.2, 2: 1.0}
@@ -238,10 +246,68 @@ def settling(path, vdd):
             "first": slowest(responses1), "second": slowest(responses2)}
 
 
+# static transfer of the first integrator
+
+def transfer_points(log):
+    """The (input, v1 step per cycle) pairs of bench/int1_transfer.sp, in volts."""
+    points = []
+    for number, line in enumerate(log.splitlines(), 1):
+        if not line.startswith("transfer_point"):
+            continue
+        fields = line.split("=", 1)[1].split()
+        try:
+            level, deviation_uv = (float(field) for field in fields)
+        except ValueError:
+            raise BlockError(f"line {number}: unreadable transfer point {line!r}") from None
+        # the bench prints the step less its ideal x/5, because echo keeps six digits
+        points.append((level, IDEAL_A1 * level + deviation_uv * 1e-6))
+    return points
+
+
+def harmonic_dbc(coefficient, power, peak_v=HARMONIC_PEAK_V):
+    """Second or third harmonic of x + c x^power for a sine of the given peak, in dBc."""
+    share = abs(coefficient) * peak_v ** (power - 1) / 2 ** (power - 1)
+    return 20 * math.log10(share) if share > 0 else -math.inf
+
+
+def fit_transfer(points):
+    """Least squares of q = g1 x + g2 x^2 + g3 x^3 on the steps less the mean zero-input step."""
+    zero = [step for level, step in points if level == 0.0]
+    levels = {level for level, _ in points}
+    if not zero:
+        raise BlockError("the transfer bench gave no zero-input step")
+    if len(levels) < TRANSFER_MIN_LEVELS:
+        raise BlockError(f"the transfer bench gave {len(levels)} levels, fewer than {TRANSFER_MIN_LEVELS}")
+    if min(levels) > -HARMONIC_PEAK_V or max(levels) < HARMONIC_PEAK_V:
+        raise BlockError(f"the transfer levels do not reach +-{HARMONIC_PEAK_V} V")
+
+    offset = sum(zero) / len(zero)
+    x = np.array([level for level, _ in points])
+    q = np.array([step for _, step in points]) - offset
+    design = np.column_stack([x, x ** 2, x ** 3])
+    scale = np.linalg.norm(design, axis=0)
+    condition = np.linalg.cond(design / scale)
+    if not condition < TRANSFER_CONDITION_MAX:
+        raise BlockError(f"the transfer fit is ill-conditioned (condition number {condition:.3g})")
+    solution = np.linalg.lstsq(design / scale, q, rcond=None)[0]
+    g1, g2, g3 = (float(value) for value in solution / scale)
+    residual = q - design @ (solution / scale)
+
+    return {"g1": g1, "g2": g2, "g3": g3, "gain_error": g1 / IDEAL_A1 - 1,
+            "c2": g2 / g1, "c3": g3 / g1,
+            "residual_uv": float(np.sqrt(np.mean(residual ** 2))) * 1e6,
+            "zero_spread_uv": (max(zero) - min(zero)) * 1e6}
+
+
 # all block runs of one corner
 
-def measure(root, folder, header, netlist, vdd):
-    """Run every block bench in folder and return the model's parameters and a summary."""
+def measure(root, folder, header, netlist, vdd, with_transfer=False):
+    """Run the block benches in folder and return the model's parameters and a summary.
+
+    The static transfer is measured only when asked for (the model bench). The modulator bench's
+    agreement runs at +0.2 and -0.35 V leave it out: c3 x^2 was under 2e-5 at tt, far below one
+    decision in 180.
+    """
     gains = {}
     for which in (1, 2):
         points = gain_points(simulate(root, folder, f"model_gain{which}", header, netlist))
@@ -252,6 +318,9 @@ def measure(root, folder, header, netlist, vdd):
         steps = settling(os.path.join(folder, "settling.txt"), vdd)
     except modulator.RunError as error:
         raise BlockError(f"settling: {error}") from None
+
+    if with_transfer:
+        transfer = fit_transfer(transfer_points(simulate(root, folder, "int1_transfer", header, netlist)))
 
     simulate(root, folder, "noise", header, netlist)
     try:
@@ -299,6 +368,14 @@ def measure(root, folder, header, netlist, vdd):
                     "phase2_ns": steps["phase2_time"] * 1e9, "thermal_uv": thermal * 1e6,
                     "flicker_uv": flicker * 1e6, "comparator_offset_mv": offset_mv,
                     "comparator_hysteresis_mv": hysteresis_mv})
+    if with_transfer:
+        parameters["transfer2"] = transfer["c2"]
+        parameters["transfer3"] = transfer["c3"]
+        summary.update({"transfer_gain_error": transfer["gain_error"], "transfer_c2": transfer["c2"],
+                        "transfer_c3": transfer["c3"], "transfer_hd2_dbc": harmonic_dbc(transfer["c2"], 2),
+                        "transfer_hd3_dbc": harmonic_dbc(transfer["c3"], 3),
+                        "transfer_residual_uv": transfer["residual_uv"],
+                        "transfer_zero_spread_uv": transfer["zero_spread_uv"]})
     return parameters, summary
 
 
@@ -308,9 +385,9 @@ def signoff_environment():
             float(os.environ["SIGNOFF_VDD"]))
 
 
-def parameter_file(root, folder, header, netlist, vdd):
+def parameter_file(root, folder, header, netlist, vdd, with_transfer=False):
     """Block runs in folder, and the model's parameter file that they give."""
-    parameters, summary = measure(root, folder, header, netlist, vdd)
+    parameters, summary = measure(root, folder, header, netlist, vdd, with_transfer)
     path = os.path.join(folder, "model.params")
     write_parameters(path, parameters)
     return path, summary

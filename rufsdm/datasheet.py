@@ -12,7 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from rufsdm import blocks, noise, spectrum  # noqa: E402
+from rufsdm import blocks, model, noise, spectrum  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CORNER_TEXT = {
@@ -187,7 +187,7 @@ def spectrum_plot(bits, tone_bin, path, caption):
     return result
 
 
-def sweep_plot(sweep_csv, path, caption):
+def sweep_plot(sweep_csv, msa_dbfs, path, caption):
     levels, sndr = [], []
     with open(sweep_csv, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -197,6 +197,9 @@ def sweep_plot(sweep_csv, path, caption):
         raise DatasheetError(f"{sweep_csv} holds no levels")
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(levels, sndr, marker="o", markersize=3)
+    axis.axvline(msa_dbfs, color="grey", linestyle="--", linewidth=0.8)
+    axis.text(msa_dbfs, min(sndr), f" maximum stable\n amplitude {msa_dbfs:g} dBFS", fontsize=7, va="bottom",
+              ha="right")
     axis.set_xlabel("input level (dBFS)")
     axis.set_ylabel("SNDR (dB)")
     axis.set_title("model, SNDR against input level", fontsize=9)
@@ -206,6 +209,32 @@ def sweep_plot(sweep_csv, path, caption):
     figure.savefig(path)
     plt.close(figure)
     return max(zip(sndr, levels))
+
+
+def maximum_stable(model_dir):
+    """The maximum stable amplitude that make model's sweep wrote, in dBFS."""
+    path = os.path.join(model_dir, "msa.txt")
+    try:
+        with open(path) as handle:
+            return blocks.printed(handle.read(), "msa_dbfs")
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}; run make model first") from None
+    except blocks.BlockError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+TRANSFER = [("transfer_gain_error", "gain error", 100, "%"), ("transfer_c2", "second order, c2", 1, "1/V"),
+            ("transfer_c3", "third order, c3", 1, "1/V^2"), ("transfer_hd2_dbc", "HD2 at -6 dBFS", 1, "dBc"),
+            ("transfer_hd3_dbc", "HD3 at -6 dBFS", 1, "dBc"), ("transfer_residual_uv", "fit residual, rms", 1, "uV")]
+
+
+def transfer_table(spec):
+    """The first integrator's static transfer at each corner, as the model bench printed it."""
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name, text, scale, unit in TRANSFER:
+        cells = [f"{printed(os.path.join(spec, 'model', corner), name) * scale:.3g}" for corner in CORNERS]
+        lines.append(f"| {text} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def noise_plot(folder, path, caption):
@@ -278,8 +307,13 @@ def write(build, model_dir, doc, root):
     tone_bin = spectrum.coherent_bin(250.0, 1 << 18)
     tone = spectrum_plot(os.path.join(model_dir, "tone.bits"), tone_bin, os.path.join(doc, "datasheet_spectrum.png"),
                          model_run)
-    peak_sndr, peak_level = sweep_plot(os.path.join(model_dir, "sweep.csv"), os.path.join(doc, "datasheet_sndr.png"),
-                                       model_run)
+    msa_dbfs = maximum_stable(model_dir)
+    peak_sndr, peak_level = sweep_plot(os.path.join(model_dir, "sweep.csv"), msa_dbfs,
+                                       os.path.join(doc, "datasheet_sndr.png"), model_run)
+    try:
+        dr_db = rufsdm_values["dynamic_range"]["tt"][0]
+    except KeyError:
+        raise DatasheetError("the dynamic_range row at tt is missing from the sign-off values") from None
     noise_plot(os.path.join(build, "signoff", "rufsdm", "spec", "noise", "tt"), os.path.join(doc, "datasheet_noise.png"),
                run)
 
@@ -340,8 +374,31 @@ and {tone.sfdr_db:.1f} dB SFDR in the 1 kHz band at tt ({model_run}).
 ![SNDR against input level](datasheet_sndr.png)
 
 SNDR against input level peaks at {peak_sndr:.1f} dB at {peak_level:g} dBFS ({model_run}, 2^17 cycles
-a level). Dynamic range is the power of a full-scale sine over the in-band noise and distortion with
-a -60 dBFS input.
+a level, from -100 to 0 dBFS). The maximum stable amplitude is {msa_dbfs:g} dBFS: the highest level of
+the sweep up to which no integrator output clips, both outputs stay within their clipping levels with
+the phase-2 kick included, and SNDR stays within {model.MSA_DROP_DB:g} dB of its best at the lower
+levels. Dynamic range is the power of a full-scale sine over the in-band noise and distortion with a
+-60 dBFS input, {dr_db:.1f} dB (model bench at tt, {run}); against a sine at the maximum stable
+amplitude it is {dr_db + msa_dbfs:.1f} dB. The spectrum leaves out bins 0 to {spectrum.DC_BINS - 1}, so the model counts flicker noise from
+{spectrum.DC_BINS * spectrum.CLOCK_HZ / (1 << 18):.1f} Hz in a 2^18-cycle record; the noise figures
+of the table above count it from 1 Hz.
+
+### What the model holds
+
+The model takes from the transistor benches of its corner: the capacitor ratios, each amplifier's
+input against its output (finite and falling gain), clipping levels, the phase-2 kick, slewing and
+settling, the in-band thermal and flicker noise, the comparator's offset and hysteresis, and the
+static transfer of the first integrator's sampling path. That transfer comes from a transistor run
+of the first integrator with the clock generator and bias, its inputs through 1 kohm a side, at
+eleven DC levels from -0.5 to +0.5 V: the charge per cycle against the level, fitted to third order.
+It holds what is static in the input path: the switches' resistance and the gates driven from the
+source resistance, the reference charge's dependence on the signal, and the MIM capacitors'
+voltage coefficient as the kit models it. The model bench's SFDR therefore moves with that
+transfer. The model does not hold distortion that depends on frequency or on the input's slope
+(the input settling through 1 kohm within phase 1 at a moving input), the second integrator's
+sampling path, or metastability of the comparator.
+
+{transfer_table(os.path.join(build, "signoff", "rufsdm", "spec"))}
 
 ![Input-referred noise density](datasheet_noise.png)
 

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import os
 import re
 import subprocess
@@ -16,11 +17,13 @@ TONE_HZ = 250.0
 FULL_SCALE_V = 0.5
 LEVEL_DBFS = -6.0
 SMALL_DBFS = -60.0
-SWEEP_DBFS = [-100, -80, -60, -40, -20, -10, -6, -4, -3, -2, -1]
+SWEEP_DBFS = [-100, -80, -60, -40, -20, -10, -6, -5, -4, -3.5, -3, -2.5, -2, -1.5, -1, -0.5, 0]
 AGREEMENT_DC_V = 0.2
 AGREEMENT_CYCLES = 200
 AGREEMENT_DISCARD = 20
 SEED = 7
+# the SNDR curve is kept while it stays within 3 dB of its best so far
+MSA_DROP_DB = 3.0
 TIMEOUT_S = 900
 
 
@@ -62,7 +65,7 @@ def simulate(image, folder, name, parameters, cycles, tone_bin=0, peak_v=0.0, dc
     if result.returncode != 0 or "model run complete" not in log or re.search(r"ERROR|error:", log):
         raise ModelError(f"model run {name} failed (exit {result.returncode}), see {log_path}")
     figures = {}
-    for key in ("v1_peak", "v2_peak", "clips"):
+    for key in ("v1_peak", "v2_peak", "v1_swing", "v2_swing", "clip1", "clip2", "clips"):
         found = re.findall(rf"^{key} = (\S+)$", log, re.MULTILINE)
         if len(found) != 1:
             raise ModelError(f"model run {name} printed {key} {len(found)} times")
@@ -84,34 +87,56 @@ def figures(root, folder, parameters):
     samples, tone_bin, _ = tone(image, folder, parameters, SMALL_DBFS, "small")
     return {"sndr_db": main.sndr_db, "sfdr_db": main.sfdr_db, "level_dbfs": main.level_dbfs,
             "dr_db": spectrum.dynamic_range(samples, tone_bin, SMALL_DBFS), "v1_peak": peaks["v1_peak"],
-            "v2_peak": peaks["v2_peak"], "clips": peaks["clips"]}
+            "v2_peak": peaks["v2_peak"], "v1_swing": peaks["v1_swing"], "v2_swing": peaks["v2_swing"],
+            "headroom1_v": peaks["clip1"] - peaks["v1_swing"], "headroom2_v": peaks["clip2"] - peaks["v2_swing"],
+            "clips": peaks["clips"], "dc_bins_left_out": spectrum.DC_BINS,
+            "counted_from_hz": spectrum.DC_BINS * spectrum.CLOCK_HZ / RECORD}
 
 
-def mean_at_dc(root, folder, parameters):
-    """Bitstream mean at +0.2 V over the modulator bench's window."""
+def mean_at_dc(root, folder, parameters, level=AGREEMENT_DC_V):
+    """Bitstream mean at a DC input over the modulator bench's window."""
     image = compile_model(root, folder)
-    bits, _ = simulate(image, folder, "agreement", parameters, AGREEMENT_CYCLES, dc_v=AGREEMENT_DC_V)
+    bits, _ = simulate(image, folder, "agreement", parameters, AGREEMENT_CYCLES, dc_v=level)
     samples = spectrum.read_bitstream(bits, AGREEMENT_CYCLES)
     kept = samples[AGREEMENT_DISCARD:]
     return float(kept.mean())
 
 
 def sweep(root, folder, parameters):
-    """SNDR against input level, for the datasheet's dynamic-range curve."""
+    """SNDR, swings with the kick and clips against input level, for the datasheet's curves."""
     image = compile_model(root, folder)
     rows = []
     for level in SWEEP_DBFS:
-        samples, tone_bin, _ = tone(image, folder, parameters, level, "sweep", SWEEP_RECORD)
-        rows.append((level, spectrum.analyse(samples, tone_bin).sndr_db))
+        samples, tone_bin, peaks = tone(image, folder, parameters, level, "sweep", SWEEP_RECORD)
+        rows.append({"level_dbfs": level, "sndr_db": spectrum.analyse(samples, tone_bin).sndr_db,
+                     "v1_swing": peaks["v1_swing"], "v2_swing": peaks["v2_swing"],
+                     "clip1": peaks["clip1"], "clip2": peaks["clip2"], "clips": int(peaks["clips"])})
     samples, tone_bin, _ = tone(image, folder, parameters, LEVEL_DBFS, "tone")
     return rows, samples, tone_bin
+
+
+def stable(row, best_sndr_db):
+    """A level is stable when no output clips, both swings stay inside their clipping levels with the
+    kick, and the SNDR lies within MSA_DROP_DB of the best SNDR of the levels below it."""
+    return (row["clips"] == 0 and row["v1_swing"] <= row["clip1"] and row["v2_swing"] <= row["clip2"]
+            and row["sndr_db"] >= best_sndr_db - MSA_DROP_DB)
+
+
+def maximum_stable(rows):
+    """The highest level up to which every level of the sweep is stable, or None if the first is not."""
+    found, best = None, -math.inf
+    for row in sorted(rows, key=lambda row: row["level_dbfs"]):
+        if not stable(row, best):
+            break
+        found, best = row["level_dbfs"], max(best, row["sndr_db"])
+    return found
 
 
 def bench():
     root = os.getcwd()
     try:
         folder, header, netlist, vdd = blocks.signoff_environment()
-        path, summary = blocks.parameter_file(root, folder, header, netlist, vdd)
+        path, summary = blocks.parameter_file(root, folder, header, netlist, vdd, with_transfer=True)
         results = figures(root, folder, path)
     except (KeyError, OSError, ValueError, blocks.BlockError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -130,11 +155,19 @@ def make_sweep(params, out):
         print(f"model: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(out, "sweep.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["level_dbfs", "sndr_db"])
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
         writer.writerows(rows)
-    for level, sndr in rows:
-        print(f"{level:6.1f} dBFS  SNDR {sndr:6.2f} dB")
+    for row in rows:
+        print(f"{row['level_dbfs']:6.1f} dBFS  SNDR {row['sndr_db']:6.2f} dB  v1 {row['v1_swing']:.3f} V"
+              f"  v2 {row['v2_swing']:.3f} V  clips {row['clips']}")
+    msa = maximum_stable(rows)
+    if msa is None:
+        print("model: no level of the sweep is stable", file=sys.stderr)
+        return 1
+    with open(os.path.join(out, "msa.txt"), "w") as handle:
+        handle.write(f"msa_dbfs = {msa:g}\n")
+    print(f"msa_dbfs = {msa:g}")
     return 0
 
 

@@ -141,3 +141,47 @@ def test_inline_resolves_includes_against_the_includer(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include outer.inc\n.end\n")
     text = blocks.deck_text(str(tmp_path / "deck.sp"), "HEADER", "CELLS")
     assert text.splitlines() == ["title", ".include HEADER", ".include CELLS", "r1 a b 1k", "c1 a 0 1p", ".end"]
+
+
+def transfer_log(levels, g1=0.199, c2=3e-4, c3=-2e-3, offset=6e-6):
+    lines = []
+    for x in levels:
+        step = offset + g1 * (x + c2 * x ** 2 + c3 * x ** 3)
+        lines.append(f"transfer_point = {x:g} {(step - blocks.IDEAL_A1 * x) * 1e6:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+LEVELS = [0.0] + [k / 10 for k in range(-5, 6)]
+
+
+def test_transfer_fit_recovers_known_coefficients():
+    found = blocks.fit_transfer(blocks.transfer_points(transfer_log(LEVELS)))
+    assert found["gain_error"] == pytest.approx(-0.005, abs=1e-6)
+    assert found["c2"] == pytest.approx(3e-4, rel=0.01)
+    assert found["c3"] == pytest.approx(-2e-3, rel=0.01)
+    assert found["residual_uv"] < 0.01
+    assert blocks.harmonic_dbc(found["c3"], 3) == pytest.approx(20 * math.log10(2e-3 * 0.25 ** 2 / 4), abs=0.1)
+
+
+def test_transfer_fit_refuses_too_few_levels():
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_transfer(blocks.transfer_points(transfer_log([0.0, -0.5, -0.25, 0.25, 0.5])))
+
+
+def test_transfer_fit_refuses_a_sweep_without_zero_or_reach():
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_transfer(blocks.transfer_points(transfer_log([x for x in LEVELS if x != 0.0])))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_transfer(blocks.transfer_points(transfer_log([k / 50 for k in range(-5, 6)])))
+
+
+def test_transfer_fit_refuses_an_ill_conditioned_sweep():
+    # two tight clusters leave the cubic nearly undetermined
+    levels = [0.0] + [-0.25 - k * 1e-4 for k in range(4)] + [0.5 - k * 1e-4 for k in range(4)]
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_transfer(blocks.transfer_points(transfer_log(levels)))
+
+
+def test_garbled_transfer_point_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.transfer_points("transfer_point = 0.1 x\n")

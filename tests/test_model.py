@@ -76,6 +76,23 @@ def test_slow_slewing_costs_sndr(image, tmp_path):
     assert slow.sndr_db < ideal.sndr_db - 6
 
 
+def test_zero_transfer_leaves_the_spectrum_unchanged(image, tmp_path):
+    default, _ = run(image, tmp_path, {})
+    explicit, _ = run(image, tmp_path, {"transfer2": 0.0, "transfer3": 0.0})
+    assert explicit.sfdr_db == default.sfdr_db
+    assert explicit.sndr_db == default.sndr_db
+    assert default.sfdr_db > 80
+
+
+@pytest.mark.parametrize("name, coefficient", [("transfer3", 0.064), ("transfer2", 8e-3)])
+def test_static_transfer_sets_the_harmonic(image, tmp_path, name, coefficient):
+    # either coefficient gives a harmonic at -60 dBc for a 0.25 V peak
+    ideal, _ = run(image, tmp_path, {})
+    distorted, _ = run(image, tmp_path, {name: coefficient})
+    assert distorted.sfdr_db == pytest.approx(60.0, abs=1.5)
+    assert distorted.sfdr_db < ideal.sfdr_db - 20
+
+
 def test_missing_second_feedback_breaks_the_loop(image, tmp_path):
     result, _ = run(image, tmp_path, {"b2": 0.0})
     assert result.sndr_db < 40
@@ -108,3 +125,38 @@ def test_bad_parameter_files_fail(image, tmp_path, text):
 def test_missing_parameter_file_fails(image, tmp_path):
     with pytest.raises(model.ModelError):
         model.simulate(image, str(tmp_path), "missing", str(tmp_path / "none.params"), 64)
+
+
+def test_swing_holds_the_kick(image, tmp_path):
+    _, plain = run(image, tmp_path, {})
+    _, kicked = run(image, tmp_path, {"kick1": -0.2, "kick2": -0.2})
+    assert plain["v1_swing"] == pytest.approx(plain["v1_peak"], abs=1e-4)
+    assert kicked["v1_swing"] > kicked["v1_peak"] + 0.01
+    assert kicked["v2_swing"] > kicked["v2_peak"]
+    assert kicked["clip1"] == 0.8 and kicked["clip2"] == 0.8
+
+
+def sweep_row(level, sndr, v2=0.3, clips=0):
+    return {"level_dbfs": level, "sndr_db": sndr, "v1_swing": 0.3, "v2_swing": v2, "clip1": 0.8, "clip2": 0.8,
+            "clips": clips}
+
+
+def test_maximum_stable_amplitude_stops_at_the_first_fault():
+    rows = [sweep_row(-20, 60), sweep_row(-6, 74), sweep_row(-3, 77), sweep_row(-2, 74.5), sweep_row(-1, 73.9),
+            sweep_row(0, 79)]
+    assert model.maximum_stable(rows) == -2
+    rows = [sweep_row(-20, 60), sweep_row(-6, 74), sweep_row(-3, 77, v2=0.81), sweep_row(-1, 79)]
+    assert model.maximum_stable(rows) == -6
+    rows = [sweep_row(-20, 60), sweep_row(-6, 74, clips=1), sweep_row(-1, 79)]
+    assert model.maximum_stable(rows) == -20
+    assert model.maximum_stable([sweep_row(-20, 60, clips=2)]) is None
+
+
+def test_maximum_stable_amplitude_reads_levels_in_order():
+    rows = [sweep_row(-1, 60), sweep_row(-20, 60), sweep_row(-6, 74)]
+    assert model.maximum_stable(rows) == -6
+
+
+def test_sweep_reaches_full_scale():
+    assert max(model.SWEEP_DBFS) == 0
+    assert model.LEVEL_DBFS in model.SWEEP_DBFS

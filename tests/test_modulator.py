@@ -1,6 +1,10 @@
+import os
+
 import pytest
 
 from rufsdm import modulator
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 PERIOD = modulator.PERIOD_S
 VDD = 1.2
@@ -97,10 +101,41 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert modulator.main() == 1
+    assert modulator.main([]) == 1
     assert "modulator:" in capsys.readouterr().err
 
 
 def test_deck_substitution():
-    deck = modulator.build_deck(".include $SIGNOFF_HEADER\n.include $ROOT/x.sp\n", "/h", "/n", "/r")
-    assert deck == ".include /h\n.include /r/x.sp\n"
+    deck = modulator.build_deck(".include $SIGNOFF_HEADER\n.include $ROOT/x.sp\n.param level=$LEVEL\n",
+                                "/h", "/n", "/r", -0.35)
+    assert deck == ".include /h\n.include /r/x.sp\n.param level=-0.35\n"
+
+
+def test_bench_deck_takes_every_substitution():
+    with open(os.path.join(ROOT, "bench", "modulator.sp")) as handle:
+        deck = modulator.build_deck(handle.read(), "/h", "/n", "/r", 0.2)
+    assert "$" not in deck
+    assert ".param level=0.2" in deck
+
+
+def test_differences_stop_at_the_first_differing_decision():
+    bits = [1, -1] * (modulator.CYCLES // 2)
+    v1 = [0.0] * (2 * modulator.CYCLES)
+    first = (bits, v1, v1)
+    other_bits = list(bits)
+    other_bits[30] = -other_bits[30]
+    v1_other = list(v1)
+    v1_other[10] = 2e-6
+    v1_other[100] = 1.0
+    found = modulator.differences(first, (other_bits, v1_other, v1))
+    assert found["decisions_differing"] == 1
+    assert found["first_differing_cycle"] == 31
+    assert found["v1_max_uv"] == pytest.approx(2.0)
+    assert found["v2_max_uv"] == 0.0
+
+
+def test_identical_runs_show_no_difference():
+    bits = [1, -1] * (modulator.CYCLES // 2)
+    v = [0.1] * (2 * modulator.CYCLES)
+    found = modulator.differences((bits, v, v), (bits, v, v))
+    assert found["decisions_differing"] == 0 and found["first_differing_cycle"] == 0

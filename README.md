@@ -78,12 +78,32 @@ noise is the sum of 18 one-pole sections, three a decade from 0.05 Hz, weighted 
 | thermal, flicker | input-referred rms in 1 kHz (estimate) | bench/noise.sp with rufsdm.noise |
 | comparator_offset, comparator_hysteresis | flip point and decision memory at VCMO | bench/comparator_offset.sp, without mismatch |
 | parasitic1, parasitic2 | virtual-ground capacitance over Ci | estimates, 0.2 and 1.0 (about 1 pF of input-pair gate) |
+| transfer2, transfer3 | static transfer of the first sampling path, x + c2 x^2 + c3 x^3 | bench/int1_transfer.sp, charge per cycle at eleven DC levels from -0.5 to +0.5 V, least squares (model bench only) |
+
+The transfer bench (bench/int1_transfer.sp) runs the first integrator with the clock generator and
+bias, its inputs through 1 kohm a side, and holds each level for two cycles with decisions +1 then
+-1, so that the reference charge cancels; the step of v1 over the two cycles, less the step at zero
+input, is the charge per cycle. The fit gives the gain error, c2 and c3, and the harmonics that
+they make at -6 dBFS. The model applies x + c2 x^2 + c3 x^3 to the sampled input. This holds the
+static nonlinearity of the input path: the switches and the source resistance, the reference
+charge's dependence on the signal, and the MIM capacitors' voltage coefficient as the kit models
+it. The model holds no distortion that depends on frequency or on the input's slope, no
+nonlinearity of the second integrator's sampling path and no comparator metastability.
 
 The model bench prints SNDR and SFDR of a 250 Hz tone at -6 dBFS over 2^18 cycles (Hann window,
-coherent bin, 1 kHz band with bins 0 to 2 left out) and the dynamic range. Dynamic range is the
-power of a full-scale sine over the in-band noise and distortion with a -60 dBFS input, that is the
-SNDR at -60 dBFS plus 60 dB. Noise comes from seeded generators with fixed seeds. The comparator's
-own noise and the second integrator's noise are not modelled.
+coherent bin, 1 kHz band with bins 0 to 2 left out, so flicker is counted from 2.9 Hz) and the
+dynamic range. Dynamic range is the power of a full-scale sine over the in-band noise and
+distortion with a -60 dBFS input, that is the SNDR at -60 dBFS plus 60 dB. It also prints each
+integrator's largest output within phase 2 with the kick included (v1_swing, v2_swing) and its
+headroom to the clipping level (headroom1_v, headroom2_v), which the rows model_headroom1 and
+model_headroom2 hold at zero or more at every corner. Noise comes from seeded generators with
+fixed seeds. The comparator's own noise and the second integrator's noise are not modelled.
+
+`make model` runs the model bench at one corner and then the level sweep, from -100 to 0 dBFS over
+2^17 cycles a level. Each level records SNDR, both swings with the kick, and clips. The maximum
+stable amplitude is the highest level up to which no output clips, both swings stay within their
+clipping levels and the SNDR stays within 3 dB of its best at the lower levels; the sweep writes it
+to msa.txt, and the datasheet gives the dynamic range against it as well as against full scale.
 
 ## Results
 
