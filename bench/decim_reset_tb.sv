@@ -50,18 +50,7 @@ module decim_reset_tb;
     // Every word after a release, the first and the second, against the direct convolution of the
     // bits taken since that release, as in decim_tb: the decimator starts from zero, as if the
     // bits before the release had been zeros.
-    longint taps [TAPS];
-
-    initial begin
-        longint box [RATIO];
-        longint twice [2 * RATIO - 1];
-
-        foreach (box[i]) box[i] = 1;
-        foreach (twice[i]) twice[i] = 0;
-        foreach (taps[i]) taps[i] = 0;
-        foreach (box[i]) foreach (box[j]) twice[i + j] += box[i] * box[j];
-        foreach (twice[i]) foreach (box[j]) taps[i + j] += twice[i] * box[j];
-    end
+    `include "sinc3_taps.svh"
 
     // own copy of the input register
     logic bit_q;

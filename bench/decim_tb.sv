@@ -51,18 +51,7 @@ module decim_tb;
     sinc3 decimator (.clk(clk), .rst_n(rst_n), .bs(bs), .data(data), .valid(valid));
 
     // sinc3 taps
-    longint taps [TAPS];
-
-    initial begin
-        longint box [RATIO];
-        longint twice [2 * RATIO - 1];
-
-        foreach (box[i]) box[i] = 1;
-        foreach (twice[i]) twice[i] = 0;
-        foreach (taps[i]) taps[i] = 0;
-        foreach (box[i]) foreach (box[j]) twice[i + j] += box[i] * box[j];
-        foreach (twice[i]) foreach (box[j]) taps[i + j] += twice[i] * box[j];
-    end
+    `include "sinc3_taps.svh"
 
     // own copy of the input register, and the segment of the bit that it holds
     logic bit_q;

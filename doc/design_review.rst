@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan alone. Each finding below was shown with a failing case, and the plan was
 changed before any circuit was drawn. A second reading of the plan added the cases R8 to R10,
 which were checked on the circuit or entered as rules for the parts not yet built. A reading of
-the first transistor-level circuit, its CI run and its modulator waveforms added R11 to R13.
+the first transistor-level circuit, its CI run and its modulator waveforms added R11 to R13. A
+reading of the model, the decimator and the drawn core, with a CI run of commit 976e33b on
+another machine of the same kind, added R14 to R19; R18 and the drawn part of R19 wait for the
+chopped first stage, which redraws the first integrator, and stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +139,66 @@ the first transistor-level circuit, its CI run and its modulator waveforms added
        integrator kicks 1.9 to 2.1 times its step the wrong way, slews at 0.63 to 1.39 V/us and is
        within 1 % after 320 to 755 ns of a 1.92 us phase (model bench in the CI run of commit
        744554d, on the extracted first integrator)
+   * - R14
+     - The CI run of commit 976e33b on another machine ended SIGNOFF FAIL after 55 minutes: the
+       transistor modulator had not finished in its 30 minutes at any corner, so its rows gave
+       no value. The project's own runs took 1034 to 1604 s a corner.
+     - serious
+     - The long run merges the extracted amplifier's parallel fingers (95 transistors to about
+       38) and raises the step control's charge floor from 10 to 30 fC; the input pins carry
+       their pad and bond-pad load (0.4 pF). Looser reltol or trtol and a 100 fC floor stopped
+       with 'timestep too small' and were not taken (design note on the modulator deck's run
+       time).
+     - modulator.runtime_s: 470 to 493 s a corner in the CI run of commit 0bc6dac. `make
+       deck-compare` on that commit: the same 200 decisions as the reference deck at tt, v1
+       within 47.7 uV and v2 within 788 uV at every phase end
+   * - R15
+     - The model held no nonlinearity of the sampling path, so its SFDR was the ideal loop's own
+       third harmonic and a distorting input network would not have moved it. The model and the
+       transistors were compared at one DC level only.
+     - serious
+     - bench/int1_transfer.sp measures the first integrator's charge per cycle at eleven DC levels
+       from -0.5 to +0.5 V, with the clock generator and bias and 1 kohm a side, and the model
+       applies the fitted x + c2 x^2 + c3 x^3 to its input. A second agreement row runs the
+       transistor modulator at -0.35 V.
+     - the model bench at every corner (CI run of commit 0bc6dac): gain error -0.28 to -0.35 %,
+       HD2 and HD3 at -6 dBFS -108 to -137 dBc, SFDR 91.2 to 93.0 dB; row
+       model_agreement_negative at tt: -0.700 from both, error 0.000
+   * - R16
+     - The level sweep stopped at -1 dBFS and the dynamic range was referred to a full-scale sine
+       that the loop cannot take.
+     - moderate
+     - The sweep runs to 0 dBFS and records SNDR, both integrators' swing with the phase-2 kick
+       and clips at each level. The maximum stable amplitude is the highest level up to which
+       nothing clips, both swings stay within their clipping levels and SNDR stays within 3 dB of
+       its best at the lower levels; the datasheet gives the dynamic range against it and against
+       full scale. The model bench prints each integrator's headroom to its clipping level.
+     - `make model` at tt on commit 0bc6dac: maximum stable amplitude -2 dBFS, dynamic range
+       83.4 dB against it and 85.4 dB against full scale; rows model_headroom1 and
+       model_headroom2 (at least 0 V) at every corner, least 0.304 V and 0.576 V at ss_hot
+   * - R17
+     - The decimator bench's words all lay between about a quarter and three quarters of 2^21, so
+       copies of the RTL with bit 21 stuck at 0 or with 21-bit registers passed it.
+     - serious
+     - bench/decim_tb.sv adds eight words each of all ones, all zeros and alternating bits, with
+       five settled words of each checked to be exactly 2^21, 0 and 2^20, and the reset test
+       compares the 18 words after each release with the convolution of the bits since it.
+     - rows decimator_bench and decimator_reset_words (CI run of commit 0bc6dac: 0 of 136 and
+       0 of 18 words wrong); the two weak RTL copies of the review gave 5 failing words each on
+       the new bench, in a run outside CI in the earlier session on this issue
+   * - R18
+     - The drawn folding sinks are not common-centroid, the input pair and the switch banks have
+       no substrate rings, and the CMFB sense sees 5.83 fF from OUTN against 1.42 fF from OUTP.
+     - serious
+     - Not repaired yet: the first integrator is to be redrawn with the chopped first stage, with
+       each matched pair on one centroid, rings, and CMC routed between the outputs.
+     - open on signoff/pending (first_integrator_layout)
+   * - R19
+     - The first integrator is drawn as two cells about 170 um apart, and the wiring between them
+       was neither drawn nor estimated.
+     - serious
+     - For now circuit/integrator1.sp carries a wire-load estimate for the joint (20 fF on each
+       virtual-ground and output wire), and the README says that the cells are drawn apart. The
+       drawn integrator1 comes with the chopped first stage.
+     - int1_loop and noise with the estimate (CI run of commit 0bc6dac: phase margin 72.1 to
+       75.6 degrees, thermal noise 14.7 to 17.1 uV); the drawn cell is open on signoff/pending

@@ -26,6 +26,7 @@ CORNER_TEXT = {
 SOURCE = {
     "model": "model",
     "modulator": "transistors, extracted core",
+    "modulator_negative": "transistors, extracted core",
     "ota_ac": "extracted",
     "int1_loop": "extracted",
     "int2_loop": "schematic, extracted first integrator as load",
@@ -373,15 +374,20 @@ and {tone.sfdr_db:.1f} dB SFDR in the 1 kHz band at tt ({model_run}).
 
 ![SNDR against input level](datasheet_sndr.png)
 
-SNDR against input level peaks at {peak_sndr:.1f} dB at {peak_level:g} dBFS ({model_run}, 2^17 cycles
-a level, from -100 to 0 dBFS). The maximum stable amplitude is {msa_dbfs:g} dBFS: the highest level of
-the sweep up to which no integrator output clips, both outputs stay within their clipping levels with
-the phase-2 kick included, and SNDR stays within {model.MSA_DROP_DB:g} dB of its best at the lower
-levels. Dynamic range is the power of a full-scale sine over the in-band noise and distortion with a
--60 dBFS input, {dr_db:.1f} dB (model bench at tt, {run}); against a sine at the maximum stable
-amplitude it is {dr_db + msa_dbfs:.1f} dB. The spectrum leaves out bins 0 to {spectrum.DC_BINS - 1}, so the model counts flicker noise from
-{spectrum.DC_BINS * spectrum.CLOCK_HZ / (1 << 18):.1f} Hz in a 2^18-cycle record; the noise figures
-of the table above count it from 1 Hz.
+SNDR against input level peaks at {peak_sndr:.1f} dB at {peak_level:g} dBFS ({model_run},
+2^17 cycles a level, from -100 to 0 dBFS).
+
+The maximum stable amplitude is {msa_dbfs:g} dBFS: the highest level of the sweep up to which no
+integrator output clips, both outputs stay within their clipping levels with the phase-2 kick
+included, and SNDR stays within {model.MSA_DROP_DB:g} dB of its best at the lower levels.
+
+Dynamic range is the power of a full-scale sine over the in-band noise and distortion with a
+-60 dBFS input: {dr_db:.1f} dB (model bench at tt, {run}). Against a sine at the maximum stable
+amplitude it is {dr_db + msa_dbfs:.1f} dB.
+
+The spectrum leaves out bins 0 to {spectrum.DC_BINS - 1}, so the model counts flicker noise from
+{spectrum.DC_BINS * spectrum.CLOCK_HZ / (1 << 18):.1f} Hz in a 2^18-cycle record. The noise figures
+in the table above count it from 1 Hz.
 
 ### What the model holds
 
@@ -396,7 +402,8 @@ source resistance, the reference charge's dependence on the signal, and the MIM 
 voltage coefficient as the kit models it. The model bench's SFDR therefore moves with that
 transfer. The model does not hold distortion that depends on frequency or on the input's slope
 (the input settling through 1 kohm within phase 1 at a moving input), the second integrator's
-sampling path, or metastability of the comparator.
+sampling path, or metastability of the comparator. The static transfer at each corner, from the
+model bench ({run}):
 
 {transfer_table(os.path.join(build, "signoff", "rufsdm", "spec"))}
 

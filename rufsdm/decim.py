@@ -43,7 +43,7 @@ def tool(command, log_path, folder):
 def run(root, folder, bench, names):
     image = os.path.join(folder, f"{bench}.vvp")
     sources = [os.path.join(root, path) for path in SOURCES + [f"bench/{bench}.sv"]]
-    tool(["iverilog", "-g2012", "-s", bench, "-o", image, *sources], os.path.join(folder, f"{bench}_build.log"), folder)
+    tool(["iverilog", "-g2012", "-I", os.path.join(root, "bench"), "-s", bench, "-o", image, *sources], os.path.join(folder, f"{bench}_build.log"), folder)
     log = tool(["vvp", "-n", image], os.path.join(folder, f"{bench}.log"), folder)
     return {name: figure(log, bench, name) for name in names}
 

@@ -1,0 +1,14 @@
+// The sinc3 filter's 382 taps, as the convolution of three boxes of RATIO ones; the including
+// module sets RATIO and TAPS.
+longint taps [TAPS];
+
+initial begin
+    longint box [RATIO];
+    longint twice [2 * RATIO - 1];
+
+    foreach (box[i]) box[i] = 1;
+    foreach (twice[i]) twice[i] = 0;
+    foreach (taps[i]) taps[i] = 0;
+    foreach (box[i]) foreach (box[j]) twice[i + j] += box[i] * box[j];
+    foreach (twice[i]) foreach (box[j]) taps[i + j] += twice[i] * box[j];
+end

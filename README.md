@@ -107,13 +107,13 @@ to msa.txt, and the datasheet gives the dynamic range against it as well as agai
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 744554d with an empty HOME. It ran
+The figures below come from `.ci/run` on a clean clone of commit 0bc6dac with an empty HOME. It ran
 `make check`: the Python tests, the layout, then `signoff run signoff/core.toml` (SIGNOFF PASS,
 DRC, LVS and the five rows on the extracted first integrator) and `signoff run
-signoff/rufsdm.toml` (SIGNOFF PASS, 39 of 39 rows met, the three planted faults caught). The
+signoff/rufsdm.toml` (SIGNOFF PASS, 43 of 43 rows met, the three planted faults caught). The
 schematic lines of the first table are from `signoff sim signoff/rufsdm.toml ota_ac int1_loop
-noise --schematic` on commit e0e02e5, whose circuits are those of this tree, where the drawn cells
-carry no wire loads. Noise figures are estimates from .noise and kT/C, because ngspice's devices
+noise --schematic` on commit e0e02e5, where the drawn cells carry no wire loads and the joint
+between them had no wire-load estimate yet; they were not run again. Noise figures are estimates from .noise and kT/C, because ngspice's devices
 are silent in transient. Each figure is marked with what was simulated: the extracted first
 integrator, schematics, the model or the logic.
 
@@ -125,7 +125,7 @@ integrator, schematics, the model or the logic.
 | | | schematic | 64.6 | 65.4 | 61.5 | 63.6 |
 | OTA gain at +-0.3 V differential output (dB) | >= 50 | extracted | 63.7 | 64.9 | 60.8 | 62.5 |
 | | | schematic | 64.4 | 65.3 | 61.4 | 63.4 |
-| Phase margin (deg) | >= 60 | extracted | 72.0 | 75.3 | 73.2 | 71.7 |
+| Phase margin (deg) | >= 60 | extracted | 72.4 | 75.6 | 73.6 | 72.1 |
 | | | schematic | 74.5 | 79.1 | 76.4 | 73.9 |
 | Common-mode margin (deg) | >= 45 | extracted | 90.6 | 90.5 | 90.6 | 91.3 |
 | | | schematic | 90.6 | 90.5 | 90.6 | 91.3 |
@@ -151,17 +151,22 @@ are schematics.
 | Second-integrator common-mode margin (deg) | >= 45 | 90.5 | 90.4 | 90.5 | 91.4 |
 | Bias current, dead, inverted and ramp starts (uA) | 0.4 to 2.5 | 1.02 | 0.72 | 1.09 | 1.48 |
 | Common-mode error after 20 cycles, low-rail start (mV) | <= 20 | 10.5 | 13.7 | 8.2 | 8.7 |
-| Common-mode error after 20 cycles, high-rail start (mV) | <= 20 | 16.5 | 14.2 | 13.9 | 18.4 |
+| Common-mode error after 20 cycles, high-rail start (mV) | <= 20 | 16.7 | 14.2 | 14.1 | 18.6 |
 | Common mode at release from the rail, worst start (mV) | <= 50 | 21.4 | 17.9 | 16.9 | 25.3 |
-| Bitstream mean at +0.2 V, cycles 21 to 200 | 0.38 to 0.42 | 0.400 | 0.411 | 0.400 | 0.389 |
+| Bitstream mean at +0.2 V, cycles 21 to 200 | 0.38 to 0.42 | 0.400 | 0.389 | 0.389 | 0.389 |
 | Model's mean, same input and cycles | | 0.400 | 0.400 | 0.400 | 0.411 |
-| Model against transistors, mean error | <= 0.025 | 0.000 | 0.011 | 0.000 | 0.022 |
+| Model against transistors, mean error | <= 0.025 | 0.000 | 0.011 | 0.011 | 0.022 |
+| Bitstream mean at -0.35 V, transistors and model | | -0.700, -0.700 | | | |
+| Model against transistors at -0.35 V, mean error | <= 0.025 at tt | 0.000 | | | |
 | Power of analog blocks and clock generator (uW) | <= 170 at tt | 31.0 | 20.1 | 28.9 | 49.4 |
+| Transistor run time, 200 cycles (s) | 600, the aim | 490 | 479 | 470 | 493 |
 
 The project's own rows (frozen operating points within 20 mV of VCMO, clock non-overlap and early
 lead, comparator decisions, bias supply) were met at every corner in the same run. The high-rail
-start of cmfb_start at ff_hot is the tightest binding figure, 18.4 mV against 20 mV, and the
-model's agreement at ff_hot the next, 0.022 against 0.025: two decisions in 180. One operating
+start of cmfb_start at ff_hot is the tightest binding figure, 18.6 mV against 20 mV, and the
+model's agreement at ff_hot the next, 0.022 against 0.025: two decisions in 180. The second
+agreement row runs the transistor modulator once more, at tt and -0.35 V (bench
+modulator_negative). One operating
 point of int1_loop at ss_cold, the one that drives the CMFB control node for a loop that the
 figures do not use, converged only through ngspice's transient fallback, and signoff notes it.
 
@@ -173,18 +178,34 @@ tone at -6 dBFS and again at -60 dBFS for the dynamic range.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz band (dB) | >= 76 | 79.1 | 79.3 | 78.6 | 78.3 |
-| SFDR (dB) | >= 85 | 91.9 | 92.2 | 93.0 | 91.4 |
-| Dynamic range (dB) | >= 82 | 85.3 | 85.7 | 84.8 | 84.9 |
-| First integrator's clipping level, differential (V) | | 0.845 | 0.763 | 0.681 | 0.848 |
-| First integrator's kick at phase 2, times its step | | 2.00 | 2.07 | 2.04 | 1.90 |
-| First integrator's slew rate (V/us) | | 0.91 | 0.63 | 0.89 | 1.39 |
-| First integrator within 1 % of its step (ns, of a 1.92 us phase) | | 499 | 755 | 525 | 320 |
-| Comparator's flip-point shift between a -1 and a +1 decision (mV) | | 1.13 | 0.63 | 0.75 | 1.13 |
+| SNDR at -6 dBFS, 1 kHz band (dB) | >= 76 | 79.4 | 79.4 | 78.5 | 78.5 |
+| SFDR (dB) | >= 85 | 93.0 | 91.7 | 92.9 | 91.2 |
+| Dynamic range (dB) | >= 82 | 85.4 | 85.7 | 85.0 | 84.6 |
+| First integrator's clipping level, differential (V) | | 0.845 | 0.763 | 0.680 | 0.848 |
+| First integrator's largest output in phase 2 with the kick, -6 dBFS (V) | | 0.370 | 0.383 | 0.377 | 0.366 |
+| Headroom of the first integrator to its clipping level (V) | >= 0 | 0.475 | 0.380 | 0.304 | 0.482 |
+| Headroom of the second integrator to its clipping level (V) | >= 0 | 0.739 | 0.656 | 0.576 | 0.748 |
+| First integrator's kick at phase 2, times its step | | 1.96 | 2.03 | 2.00 | 1.87 |
+| First integrator's slew rate (V/us) | | 0.90 | 0.62 | 0.88 | 1.37 |
+| First integrator within 1 % of its step (ns, of a 1.92 us phase) | | 500 | 757 | 527 | 321 |
+| Comparator's flip-point shift between a -1 and a +1 decision (mV) | | 1.13 | 0.63 | 0.63 | 1.13 |
+| Sampling path's gain error (%) | | -0.30 | -0.28 | -0.32 | -0.35 |
+| Sampling path's HD2 and HD3 at -6 dBFS (dBc) | | -137, -115 | -108, -114 | -127, -137 | -125, -130 |
 
-The SNDR is 2 to 3 dB over the limit at every corner. At tt the first integrator's 15.2 uV of
+The SNDR is 2.5 to 3.4 dB over the limit at every corner. At tt the first integrator's 15.2 uV of
 thermal and 7.7 uV of flicker noise against the 177 mV rms tone allow 80.3 dB, and the ideal
 loop's quantisation noise 84.6 dB (tests/test_spectrum.py), which together give 79.0 dB.
+
+The measured static transfer of the sampling path puts its second and third harmonics at -108 to
+-137 dBc at -6 dBFS, so the SFDR stays set by the one-bit loop's own third harmonic (93.5 dB with
+ideal parameters), and it moved by 1.1 dB or less at each corner against the run of commit
+744554d, which had no transfer. The model tests show that a transfer with c3 = 0.064 /V^2 or
+c2 = 0.008 /V takes the SFDR to 60 dB, so a distorting input path would show in the row.
+
+`make model` at tt on commit 0bc6dac swept the level from -100 to 0 dBFS (2^17 cycles a level).
+SNDR peaks at 80.2 dB at -3.5 dBFS and falls to 77.8 dB at -2 dBFS, 71.9 dB at -1 dBFS and
+48.0 dB at 0 dBFS, where both integrators clip (9017 clips). The maximum stable amplitude is
+-2 dBFS, so the dynamic range against it is 83.4 dB at tt, against 85.4 dB against full scale.
 
 ### Decimator
 
@@ -216,7 +237,7 @@ REFP equal to REFN), in the same CI run.
 | Figure | Mean | Sigma | Range |
 |---|---|---|---|
 | Modulator input offset (mV) | -0.17 | 0.39 | -1.34 to 0.45 |
-| Comparator offset at VCMO (mV) | 5.4 | 20.1 | -38.5 to 42.6 |
+| Comparator offset at VCMO (mV) | 5.4 | 20.1 | -38.3 to 42.4 |
 
 The comparator also remembers its last decision by about 0.56 mV (a flip point of -0.56 mV after a
 -1 decision and +0.56 mV after a +1, printed as `comparator_offset.hysteresis_mv`). The model
@@ -248,17 +269,25 @@ circuit/integrator1.sp.
 
 ### Run time
 
-The whole `.ci/run` took 1769 s (29.5 minutes) on 8 cores, against the aim of 30 minutes: 1246 s
-for the rufsdm rows and 387 s for its three planted faults. The transistor modulator runs once per
-corner, 200 cycles on one thread, alongside the other benches: it took 1062 s at tt, 1051 s at
-ss_cold, 1034 s at ss_hot and 1038 s at ff_hot (figure `modulator.runtime_s`). That misses the
-plan's 15 minutes for one run, against 643 to 675 s for the schematic first circuit, and stays
-on `signoff/pending`. The larger amplifier and the extracted capacitance add to each time point,
-and four modulator runs share the machine with the other benches. The bench's own limit is 30
-minutes, for the transistor run, its block runs and the model together. The same benches ran
-slower in an earlier CI run of commit 60a9518 (1442 to 1604 s, 2519 s in all), so the margin to
-30 minutes depends on the machine. `make model` took about 14 minutes at tt, most of it the
-sweep of eleven levels.
+The whole `.ci/run` took 2065 s (34.4 minutes) on 8 cores: 1348 s for the rufsdm rows and 591 s
+for its three planted faults. The transistor modulator runs once a corner, 200 cycles on one
+thread, alongside the other benches: it took 490 s at tt, 479 s at ss_cold, 470 s at ss_hot and
+493 s at ff_hot (figure `modulator.runtime_s`), within the aim of 600 s a corner; the run at
+-0.35 V took 453 s at tt. In the CI run of commit 744554d the same bench took 1034 to 1062 s.
+
+The bench reaches this in three ways, each stated in bench/modulator.sp and rufsdm/modulator.py:
+the extracted amplifier's parallel fingers are merged into one instance each before the run (95
+transistors become about 38), the charge floor of the step control (chgtol) goes from 10 to
+30 fC, and the output grid holds every phase end. The input pins carry 0.4 pF each, the kit's
+analog pad cell and a bond pad, which models the pin and costs no time. Where the timepoints went,
+the trials that failed, and the comparison with the reference deck are in the design note on the
+modulator deck's run time. `make deck-compare` runs the bench's deck and its reference (no deck
+options, transistors unmerged) side by side at tt over all 200 cycles. On commit 0bc6dac they gave
+the same 200 decisions, v1 within 47.7 uV and v2 within 788 uV at every phase end, in 468 s
+against 870 s.
+
+`make model` took 10 minutes at tt on commit 0bc6dac, beside the CI run, most of it the sweep of
+seventeen levels.
 
 ## Tools
 
@@ -277,7 +306,8 @@ sweep of eleven levels.
     make sim        # every bench at tt; CORNER=ss VDD=1.08 TEMP=85 picks a corner and overrides it
     make layout     # draws ota and switchcap1, measures two kit rules, runs signoff/core.toml
     make check      # the Python tests, make layout, then signoff run signoff/rufsdm.toml
-    make model      # block runs and the model at tt: SNDR, SFDR, dynamic range, then SNDR against level
+    make model      # block runs and the model at tt: SNDR, SFDR, dynamic range, then the level sweep to 0 dBFS
+    make deck-compare  # the modulator bench's deck against its reference deck at tt, 200 cycles (not in CI)
     make decim      # the decimator testbench and reset test in Icarus, then its OpenROAD flow
     make datasheet  # doc/datasheet.md and its curves from the last sign-off and model runs
     make crossings  # the block benches at six crossings outside the locked corners (not in CI)
@@ -298,7 +328,7 @@ cmfb_start and the offset bench start from .ic values with uic and solve no oper
 | flow | the decimator's OpenROAD configuration, constraints and hooks |
 | bench | the benches, their shared includes and the decimator's testbenches |
 | layout | the klayout.db script that draws the first integrator, and the picture script |
-| rufsdm | Python measurement code (noise integration, modulator run, block runs, model runs, spectrum, decimator benches and flow, datasheet, budget, layout rules, crossings) |
+| rufsdm | Python measurement code (noise integration, modulator run and deck comparison, netlist merging, block runs, model runs, spectrum, decimator benches and flow, datasheet, budget, layout rules, crossings) |
 | tests | Python tests, and planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the open items |
 | doc | the datasheet, the design review, the crossings, the layout pictures and the notes on design failures |
