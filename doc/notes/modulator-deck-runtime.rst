@@ -42,8 +42,10 @@ is the first node of the deck that no source fixes, so ngspice names it for a Ne
 the whole circuit. A 200-cycle run with chgtol 1e-13 at ss_hot (this issue's final session)
 stopped at 710.985 us: a trace from 709 us shows the step growing to 1.8 ns while slow1 ramped
 through 0.52 V and sharp1 began to fall, that is while the inverter that squares the phase-1 RC
-ramp was in its high-gain region, and then no step down to 5e-20 s converged. Only trtol 1 and a
-charge floor of 30 fC ran all 200 cycles at every corner.
+ramp was in its high-gain region, and then no step down to 5e-20 s converged. Of the loosened
+decks tried at every corner, only trtol 1 with a charge floor of 30 fC ran all 200 cycles at each.
+Redrawing the clock generator's RC delays as gate chains would remove these slow ramps; it would
+change the clock rows' circuit and was not done here.
 
 What the deck does now
 ----------------------
@@ -71,6 +73,9 @@ merged, chgtol 3e-14, +0.2 V     465 s    453 s    433 s    460 s
 merged, chgtol 3e-14, -0.35 V    451 s    445 s    438 s    452 s
 merged, tight tolerances         ..       ..       542 s    ..
 ================================ ======== ======== ======== ========
+
+In the CI run of commit 0bc6dac, beside the other benches, the bench took 490, 479, 470 and 493 s
+(tt, ss_cold, ss_hot, ff_hot), and 453 s at -0.35 V and tt.
 
 Comparison with the reference deck
 ----------------------------------
