@@ -50,7 +50,6 @@ module decim_reset_tb;
     // Every word after a release, the first and the second, against the direct convolution of the
     // bits taken since that release, as in decim_tb: the decimator starts from zero, as if the
     // bits before the release had been zeros.
-    `include "sinc3_taps.svh"
 
     // own copy of the input register
     logic bit_q;
@@ -62,6 +61,9 @@ module decim_reset_tb;
     // bit record, one entry per rising edge since the last release
     bit history [HISTORY];
     int edges = 0;
+
+    // sinc3 taps, and the convolution over history
+    `include "sinc3_taps.svh"
     logic armed = 1'b0;
     int releases = 0;
 
@@ -78,13 +80,6 @@ module decim_reset_tb;
             history[edges] = bit_q;
             edges++;
         end
-
-    function automatic longint convolve(int last);
-        longint sum = 0;
-        for (int k = 0; k < TAPS && k <= last; k++)
-            sum += taps[k] * history[last - k];
-        return sum;
-    endfunction
 
     int reset_failures = 0;
     int shown = 0;

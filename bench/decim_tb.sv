@@ -50,9 +50,6 @@ module decim_tb;
     rufsdm_model #(.SEED(1)) modulator (.clk(clk), .rst_n(rst_n), .vin(vin), .bs(model_bs));
     sinc3 decimator (.clk(clk), .rst_n(rst_n), .bs(bs), .data(data), .valid(valid));
 
-    // sinc3 taps
-    `include "sinc3_taps.svh"
-
     // own copy of the input register, and the segment of the bit that it holds
     logic bit_q;
     int segment_q;
@@ -70,6 +67,9 @@ module decim_tb;
     bit history [EDGES + 1];
     int segment_history [EDGES + 1];
     int edges = 0;
+
+    // sinc3 taps, and the convolution over history
+    `include "sinc3_taps.svh"
 
     // the model samples vin on the falling edge, so it changes on the rising one
     always @(posedge clk)
@@ -94,13 +94,6 @@ module decim_tb;
                 default: driven_bit = 1'b0;
             endcase
         end
-
-    function automatic longint convolve(int last);
-        longint sum = 0;
-        for (int k = 0; k < TAPS && k <= last; k++)
-            sum += taps[k] * history[last - k];
-        return sum;
-    endfunction
 
     // The segment that every one of the 382 bits under a word belongs to, or -1 while the filter
     // fills from the reset or when the bits come from two segments.

@@ -237,10 +237,15 @@ module rufsdm_model #(
         if (rst_n)
             x = vin + thermal * $sqrt(OSR) * gaussian() + flicker_sample();
 
-    // the output's farthest point in phase 2: the kick goes the wrong way by kick times the step
-    function automatic real reach(input real start, input real target, input real next, input real kick);
-        return $abs(start + kick * (target - start)) > $abs(next) ? $abs(start + kick * (target - start))
-                                                                     : $abs(next);
+    // the largest |output| so far, with this phase 2: the kick goes the wrong way by kick times the
+    // step, and the phase ends at next
+    function automatic real farthest(input real swing, input real start, input real target, input real next,
+                                     input real kick);
+        real kicked;
+        kicked = $abs(start + kick * (target - start));
+        if (kicked > swing) swing = kicked;
+        if ($abs(next) > swing) swing = $abs(next);
+        return swing;
     endfunction
 
     // phase 2 ends, then the comparator decides on v2
@@ -256,8 +261,8 @@ module rufsdm_model #(
             target2 = static_output(2, v2, a2 * v1 - b2 * y * VREF, a2 + b2, parasitic2);
             next1 = clipped(settled_output(v1, target1, kick1, slew1, tau1), clip1);
             next2 = clipped(settled_output(v2, target2, kick2, slew2, tau2), clip2);
-            if (reach(v1, target1, next1, kick1) > v1_swing) v1_swing = reach(v1, target1, next1, kick1);
-            if (reach(v2, target2, next2, kick2) > v2_swing) v2_swing = reach(v2, target2, next2, kick2);
+            v1_swing = farthest(v1_swing, v1, target1, next1, kick1);
+            v2_swing = farthest(v2_swing, v2, target2, next2, kick2);
             v1 = next1;
             v2 = next2;
             if ($abs(v1) > v1_peak) v1_peak = $abs(v1);

@@ -87,17 +87,25 @@ def printed(log, name):
 
 # amplifier gain against output
 
-def gain_points(log):
-    """The (held output, gain) pairs of bench/gain_sweep.inc, by output."""
-    points = []
+def pairs(log, tag, what):
+    """The (number, number) pairs that a bench echoed as 'tag = a b', with their log line numbers."""
+    found = []
     for number, line in enumerate(log.splitlines(), 1):
-        if not line.startswith("gain_point"):
+        if not line.startswith(tag):
             continue
         fields = line.split("=", 1)[1].split()
         try:
-            held, gain = (float(field) for field in fields)
+            first, second = (float(field) for field in fields)
         except ValueError:
-            raise BlockError(f"line {number}: unreadable gain point {line!r}") from None
+            raise BlockError(f"line {number}: unreadable {what} {line!r}") from None
+        found.append((number, first, second))
+    return found
+
+
+def gain_points(log):
+    """The (held output, gain) pairs of bench/gain_sweep.inc, by output."""
+    points = []
+    for number, held, gain in pairs(log, "gain_point", "gain point"):
         if not gain > 0:
             raise BlockError(f"line {number}: gain {gain} is not positive")
         points.append((held, gain))
@@ -250,18 +258,9 @@ def settling(path, vdd):
 
 def transfer_points(log):
     """The (input, v1 step per cycle) pairs of bench/int1_transfer.sp, in volts."""
-    points = []
-    for number, line in enumerate(log.splitlines(), 1):
-        if not line.startswith("transfer_point"):
-            continue
-        fields = line.split("=", 1)[1].split()
-        try:
-            level, deviation_uv = (float(field) for field in fields)
-        except ValueError:
-            raise BlockError(f"line {number}: unreadable transfer point {line!r}") from None
-        # the bench prints the step less its ideal x/5, because echo keeps six digits
-        points.append((level, IDEAL_A1 * level + deviation_uv * 1e-6))
-    return points
+    # the bench prints the step less its ideal x/5, because echo keeps six digits
+    return [(level, IDEAL_A1 * level + deviation_uv * 1e-6)
+            for _, level, deviation_uv in pairs(log, "transfer_point", "transfer point")]
 
 
 def harmonic_dbc(coefficient, power, peak_v=HARMONIC_PEAK_V):
