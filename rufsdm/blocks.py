@@ -7,7 +7,7 @@ import subprocess
 
 import numpy as np
 
-from rufsdm import modulator, noise
+from rufsdm import noise, waveform
 
 PERIOD_S = 3.90625e-6
 REFERENCE_V = 0.5
@@ -172,7 +172,7 @@ def step_response(time_s, signal, rise, fall):
     """Kick, slew rate and linear time constant of one phase-2 step."""
     count = int((fall - rise) / GRID_S)
     grid = [rise + k * GRID_S for k in range(count)]
-    wave = [modulator.value_at(time_s, signal, t) for t in grid]
+    wave = [waveform.value_at(time_s, signal, t) for t in grid]
     start, final = wave[0], wave[-1]
     step = final - start
     if step == 0:
@@ -203,14 +203,14 @@ def step_response(time_s, signal, rise, fall):
 
 def settling(path, vdd):
     """Coefficients and phase-2 settling of both integrators from bench/model_settling.sp."""
-    time_s, (v1p, v1n, v2p, v2n, phase, supply) = modulator.read_columns(path, 6)
+    time_s, (v1p, v1n, v2p, v2n, phase, supply) = waveform.read_columns(path, 6)
     v1 = [p - n for p, n in zip(v1p, v1n)]
     v2 = [p - n for p, n in zip(v2p, v2n)]
     held1, held2 = [], []
     for cycle in STEP_CYCLES + [STEP_CYCLES[-1] + 1]:
         t = cycle * PERIOD_S + SAMPLE_IN_PHASE1_S
-        held1.append(modulator.value_at(time_s, v1, t))
-        held2.append(modulator.value_at(time_s, v2, t))
+        held1.append(waveform.value_at(time_s, v1, t))
+        held2.append(waveform.value_at(time_s, v2, t))
     steps1 = [b - a for a, b in zip(held1, held1[1:])]
     steps2 = [b - a for a, b in zip(held2, held2[1:])]
 
@@ -237,7 +237,7 @@ def settling(path, vdd):
         rise, fall = phase2_window(time_s, phase, vdd, cycle)
         windows.append(fall - rise)
         responses1.append(step_response(time_s, v1, rise, fall))
-        if abs(modulator.value_at(time_s, v2, fall) - modulator.value_at(time_s, v2, rise)) >= SECOND_STEP_MIN_V:
+        if abs(waveform.value_at(time_s, v2, fall) - waveform.value_at(time_s, v2, rise)) >= SECOND_STEP_MIN_V:
             responses2.append(step_response(time_s, v2, rise, fall))
     if not responses2:
         raise BlockError("no second-integrator step is large enough to fit")
@@ -315,7 +315,7 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False):
     simulate(root, folder, "model_settling", header, netlist)
     try:
         steps = settling(os.path.join(folder, "settling.txt"), vdd)
-    except modulator.RunError as error:
+    except waveform.WaveformError as error:
         raise BlockError(f"settling: {error}") from None
 
     if with_transfer:

@@ -10,7 +10,7 @@ import subprocess
 import sys
 import time
 
-from rufsdm import blocks, model, netlist
+from rufsdm import blocks, model, netlist, waveform
 
 PERIOD_S = 3.90625e-6
 CYCLES = 200
@@ -23,53 +23,17 @@ class RunError(RuntimeError):
     pass
 
 
+
 def build_deck(template, header, netlist, root, level):
     return string.Template(template).substitute(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, ROOT=root,
                                                 LEVEL=f"{level:.6g}")
-
-
-def read_columns(path, count):
-    """Read a wrdata file of count vectors on one time scale: time and each vector."""
-    time_s, vectors = [], [[] for _ in range(count)]
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * count:
-                raise RunError(f"{path}:{number}: expected {2 * count} columns, got {len(fields)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError as error:
-                raise RunError(f"{path}:{number}: {error}") from None
-            time_s.append(values[0])
-            for vector, value in zip(vectors, values[1::2]):
-                vector.append(value)
-    if len(time_s) < 2:
-        raise RunError(f"{path}: no waveform")
-    return time_s, vectors
-
-
-def value_at(time_s, vector, t):
-    if not time_s[0] <= t <= time_s[-1]:
-        raise RunError(f"time {t:.6g} s lies outside the waveform")
-    low, high = 0, len(time_s) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time_s[middle] <= t:
-            low = middle
-        else:
-            high = middle
-    span = time_s[high] - time_s[low]
-    share = 0.0 if span == 0 else (t - time_s[low]) / span
-    return vector[low] + share * (vector[high] - vector[low])
 
 
 def bitstream(time_s, bs, vdd, cycles=CYCLES, period=PERIOD_S):
     """The decision of each cycle as +1 or -1, read in the middle of its phase 2."""
     bits = []
     for n in range(cycles):
-        level = value_at(time_s, bs, (n + 0.75) * period) / vdd
+        level = waveform.value_at(time_s, bs, (n + 0.75) * period) / vdd
         if 0.2 < level < 0.8:
             raise RunError(f"cycle {n + 1}: bitstream at {level:.2f} of the supply, not a logic level")
         bits.append(1 if level >= 0.8 else -1)
@@ -85,7 +49,7 @@ def mean(bits, discard=DISCARD):
 
 def common_mode_errors(time_s, vectors, at):
     """End-of-run common-mode errors of both amplifiers, outputs to VCMO and inputs to VCMI."""
-    node = {name: value_at(time_s, vector, at) for name, vector in zip(NODES, vectors)}
+    node = {name: waveform.value_at(time_s, vector, at) for name, vector in zip(NODES, vectors)}
     return {
         "out1": abs((node["v1p"] + node["v1n"]) / 2 - node["vcmo"]),
         "in1": abs((node["vg1p"] + node["vg1n"]) / 2 - node["vcmi"]),
@@ -140,7 +104,7 @@ def simulate(root, folder, header, cells, level, reference=False):
         log = handle.read()
     if result.returncode != 0 or re.search(r"^\s*(Error|.*simulation\(s\) aborted)", log, re.MULTILINE | re.IGNORECASE):
         raise RunError(f"ngspice failed (exit {result.returncode}), see {log_path}")
-    time_s, vectors = read_columns(os.path.join(folder, "modulator_nodes.txt"), len(NODES))
+    time_s, vectors = waveform.read_columns(os.path.join(folder, "modulator_nodes.txt"), len(NODES))
     return log, time_s, vectors, runtime
 
 
@@ -157,8 +121,8 @@ def phase_ends(time_s, vectors, vdd):
     v1 = [p - n for p, n in zip(vectors[NODES.index("v1p")], vectors[NODES.index("v1n")])]
     v2 = [p - n for p, n in zip(vectors[NODES.index("v2p")], vectors[NODES.index("v2n")])]
     ends = [t * PERIOD_S / 2 for t in range(1, 2 * CYCLES + 1)]
-    return (bitstream(time_s, vectors[0], vdd), [value_at(time_s, v1, t) for t in ends],
-            [value_at(time_s, v2, t) for t in ends])
+    return (bitstream(time_s, vectors[0], vdd), [waveform.value_at(time_s, v1, t) for t in ends],
+            [waveform.value_at(time_s, v2, t) for t in ends])
 
 
 def differences(first, second):
@@ -226,7 +190,7 @@ def main(argv=None):
     if args.compare:
         try:
             found = compare(root, args.compare, args.out, args.level)
-        except (OSError, ValueError, RunError, netlist.NetlistError) as error:
+        except (OSError, ValueError, RunError, waveform.WaveformError, netlist.NetlistError) as error:
             print(f"modulator: {error}", file=sys.stderr)
             return 1
         for name, value in found.items():
@@ -236,7 +200,7 @@ def main(argv=None):
         folder, header, cells, vdd = blocks.signoff_environment()
         value, power_uw, errors, runtime = run(root, folder, header, cells, vdd, args.level)
         predicted = model_mean(root, folder, header, cells, vdd, args.level)
-    except (KeyError, OSError, ValueError, RunError, netlist.NetlistError, blocks.BlockError,
+    except (KeyError, OSError, ValueError, RunError, waveform.WaveformError, netlist.NetlistError, blocks.BlockError,
             model.ModelError) as error:
         print(f"modulator: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from rufsdm import blocks, modulator
+from rufsdm import blocks, waveform
 
 PERIOD = blocks.PERIOD_S
 
@@ -123,7 +123,7 @@ def test_missing_or_garbled_settling_file_fails(tmp_path):
         blocks.settling(str(tmp_path / "none.txt"), 1.2)
     path = tmp_path / "settling.txt"
     path.write_text("0 1 0 1\n")
-    with pytest.raises(modulator.RunError):
+    with pytest.raises(waveform.WaveformError):
         blocks.settling(str(path), 1.2)
 
 

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from rufsdm import modulator
+from rufsdm import modulator, waveform
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -59,7 +59,7 @@ def test_mid_level_bitstream_fails():
 
 def test_short_waveform_fails():
     time_s, bs = square([1] * 100)
-    with pytest.raises(modulator.RunError):
+    with pytest.raises(waveform.WaveformError):
         modulator.bitstream(time_s, bs, VDD)
 
 
@@ -92,11 +92,11 @@ def test_measure_is_read_once():
 def test_garbled_waveform_fails(tmp_path):
     path = tmp_path / "nodes.txt"
     path.write_text(" 0.0 1.2 0.0\n")
-    with pytest.raises(modulator.RunError):
-        modulator.read_columns(path, 2)
+    with pytest.raises(waveform.WaveformError):
+        waveform.read_columns(path, 2)
     path.write_text(" 0.0 1.2 0.0 x\n 1.0 1.2 1.0 0.3\n")
-    with pytest.raises(modulator.RunError):
-        modulator.read_columns(path, 2)
+    with pytest.raises(waveform.WaveformError):
+        waveform.read_columns(path, 2)
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
