@@ -2,6 +2,8 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 CS ?= 1p
+LEVEL ?= 0.2
+MERGE_ALONE ?=
 CONFIG = signoff/rufsdm.toml
 BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockgen_tr comparator_tr offset comparator_offset modulator
 CROSSING_BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockgen_tr comparator_tr
@@ -48,11 +50,12 @@ model:
 	python3 -m rufsdm.model sweep --params build/signoff/model/spec/model/$(corner_name)/model.params --out build/model
 
 # the modulator bench's deck against its reference (no deck options, transistors unmerged) at tt,
-# 200 cycles each, decision by decision and v1 and v2 at every phase end
+# 200 cycles each, decision by decision and v1 and v2 at every phase end; LEVEL=-0.35 sets the
+# input, MERGE_ALONE=1 keeps the deck options out of both runs
 deck-compare:
 	signoff sim $(CONFIG) modulator --corner tt
 	python3 -m rufsdm.modulator --compare build/signoff/rufsdm.sim.modulator/spec/modulator/tt \
-		--out build/modulator_compare
+		--level $(LEVEL) $(if $(MERGE_ALONE),--merge-alone) --out build/modulator_compare
 
 # decimator testbench and reset test in icarus, then the openroad flow
 decim:

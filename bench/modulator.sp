@@ -46,6 +46,8 @@ set num_threads=1
 save v(bs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo)
 * 200 cycles on a grid of 64 points a cycle, which holds every phase end; power over cycles 21 to 200
 tran 61.03515625n 781.25u 0 40n uic
+* step counts, which unlike seconds do not depend on the machine
+rusage tranpoints traniter
 meas tran supply_avg avg i(vdd) from=78.125u to=781.25u
 linearize v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo)
 wrdata modulator_nodes.txt v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo)

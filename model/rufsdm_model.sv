@@ -58,6 +58,8 @@ module rufsdm_model #(
     // state
     real v1 = 0.0;
     real v2 = 0.0;
+    real v1_end = 0.0;          // at the end of phase 2
+    real v2_end = 0.0;
     real x = 0.0;
     real v1_peak = 0.0;
     real v2_peak = 0.0;
@@ -263,6 +265,8 @@ module rufsdm_model #(
             next2 = clipped(settled_output(v2, target2, kick2, slew2, tau2), clip2);
             v1_swing = farthest(v1_swing, v1, target1, next1, kick1);
             v2_swing = farthest(v2_swing, v2, target2, next2, kick2);
+            v1_end = next1;
+            v2_end = next2;
             v1 = next1;
             v2 = next2;
             if ($abs(v1) > v1_peak) v1_peak = $abs(v1);

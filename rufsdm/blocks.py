@@ -1,5 +1,6 @@
 """Block runs at one corner that give the real-number model its parameters."""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -15,6 +16,7 @@ TABLE_START_V = -0.8
 TABLE_STEP_V = 0.05
 TABLE_POINTS = 33
 CLIP_GAIN_SHARE = 0.1
+BLOCK_WORKERS = 3
 
 # input and decision of each step cycle of bench/model_settling.sp, in its order
 STEP_CYCLES = [4, 5, 6, 7]
@@ -29,6 +31,8 @@ SECOND_STEP_MIN_V = 0.04
 IDEAL_A1 = 0.2
 TRANSFER_MIN_LEVELS = 9
 TRANSFER_CONDITION_MAX = 100.0
+# a coefficient counts as resolved beyond this many standard errors; otherwise its harmonic is a bound
+RESOLVED_SE = 3.0
 HARMONIC_PEAK_V = 0.25
 
 # virtual-ground capacitance over Ci, estimates: about 1 pF of input-pair gate against 5 pF and 1 pF
@@ -292,10 +296,23 @@ def fit_transfer(points):
     g1, g2, g3 = (float(value) for value in solution / scale)
     residual = q - design @ (solution / scale)
 
+    # standard errors from the scatter about the fit; g1's own error is far smaller than g1
+    variance = float(residual @ residual) / (len(q) - design.shape[1])
+    covariance = variance * np.linalg.inv(design.T @ design)
+    se2, se3 = (float(np.sqrt(covariance[k, k])) / abs(g1) for k in (1, 2))
+
     return {"g1": g1, "g2": g2, "g3": g3, "gain_error": g1 / IDEAL_A1 - 1,
-            "c2": g2 / g1, "c3": g3 / g1,
+            "c2": g2 / g1, "c3": g3 / g1, "c2_se": se2, "c3_se": se3,
             "residual_uv": float(np.sqrt(np.mean(residual ** 2))) * 1e6,
             "zero_spread_uv": (max(zero) - min(zero)) * 1e6}
+
+
+def harmonic_figure(coefficient, error, power):
+    """The harmonic in dBc where the coefficient is resolved, else the bound that its error sets,
+    and whether it was resolved."""
+    if abs(coefficient) > RESOLVED_SE * error:
+        return harmonic_dbc(coefficient, power), True
+    return harmonic_dbc(abs(coefficient) + RESOLVED_SE * error, power), False
 
 
 # all block runs of one corner
@@ -307,27 +324,29 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False):
     agreement runs at +0.2 and -0.35 V leave it out: c3 x^2 was under 2e-5 at tt, far below one
     decision in 180.
     """
-    gains = {}
-    for which in (1, 2):
-        points = gain_points(simulate(root, folder, f"model_gain{which}", header, netlist))
-        gains[which] = points
+    # the block benches write files of their own names, so they run side by side
+    names = ["model_gain1", "model_gain2", "model_settling", "noise", "comparator_offset"]
+    if with_transfer:
+        names.insert(0, "int1_transfer")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        jobs = {name: pool.submit(simulate, root, folder, name, header, netlist) for name in names}
+        logs = {name: job.result() for name, job in jobs.items()}
 
-    simulate(root, folder, "model_settling", header, netlist)
+    gains = {which: gain_points(logs[f"model_gain{which}"]) for which in (1, 2)}
     try:
         steps = settling(os.path.join(folder, "settling.txt"), vdd)
     except waveform.WaveformError as error:
         raise BlockError(f"settling: {error}") from None
 
     if with_transfer:
-        transfer = fit_transfer(transfer_points(simulate(root, folder, "int1_transfer", header, netlist)))
+        transfer = fit_transfer(transfer_points(logs["int1_transfer"]))
 
-    simulate(root, folder, "noise", header, netlist)
     try:
         thermal, flicker = noise.measure(folder)
     except (OSError, noise.NoiseDataError) as error:
         raise BlockError(f"noise: {error}") from None
 
-    log = simulate(root, folder, "comparator_offset", header, netlist)
+    log = logs["comparator_offset"]
     offset_mv = printed(log, "offset_mv")
     hysteresis_mv = printed(log, "hysteresis_mv")
 
@@ -370,10 +389,13 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False):
     if with_transfer:
         parameters["transfer2"] = transfer["c2"]
         parameters["transfer3"] = transfer["c3"]
+        hd2, resolved2 = harmonic_figure(transfer["c2"], transfer["c2_se"], 2)
+        hd3, resolved3 = harmonic_figure(transfer["c3"], transfer["c3_se"], 3)
         summary.update({"transfer_gain_error": transfer["gain_error"], "transfer_c2": transfer["c2"],
-                        "transfer_c3": transfer["c3"], "transfer_hd2_dbc": harmonic_dbc(transfer["c2"], 2),
-                        "transfer_hd3_dbc": harmonic_dbc(transfer["c3"], 3),
-                        "transfer_residual_uv": transfer["residual_uv"],
+                        "transfer_c2_se": transfer["c2_se"], "transfer_c3": transfer["c3"],
+                        "transfer_c3_se": transfer["c3_se"], "transfer_hd2_dbc": hd2,
+                        "transfer_hd2_resolved": int(resolved2), "transfer_hd3_dbc": hd3,
+                        "transfer_hd3_resolved": int(resolved3), "transfer_residual_uv": transfer["residual_uv"],
                         "transfer_zero_spread_uv": transfer["zero_spread_uv"]})
     return parameters, summary
 

@@ -225,15 +225,24 @@ def maximum_stable(model_dir):
 
 
 TRANSFER = [("transfer_gain_error", "gain error", 100, "%"), ("transfer_c2", "second order, c2", 1, "1/V"),
-            ("transfer_c3", "third order, c3", 1, "1/V^2"), ("transfer_hd2_dbc", "HD2 at -6 dBFS", 1, "dBc"),
+            ("transfer_c2_se", "c2, standard error", 1, "1/V"), ("transfer_c3", "third order, c3", 1, "1/V^2"),
+            ("transfer_c3_se", "c3, standard error", 1, "1/V^2"), ("transfer_hd2_dbc", "HD2 at -6 dBFS", 1, "dBc"),
             ("transfer_hd3_dbc", "HD3 at -6 dBFS", 1, "dBc"), ("transfer_residual_uv", "fit residual, rms", 1, "uV")]
+RESOLVED = {"transfer_hd2_dbc": "transfer_hd2_resolved", "transfer_hd3_dbc": "transfer_hd3_resolved"}
+
+
+def transfer_cell(folder, name, scale):
+    text = f"{printed(folder, name) * scale:.3g}"
+    if name in RESOLVED and not printed(folder, RESOLVED[name]):
+        return f"below {text}"
+    return text
 
 
 def transfer_table(spec):
     """The first integrator's static transfer at each corner, as the model bench printed it."""
     lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for name, text, scale, unit in TRANSFER:
-        cells = [f"{printed(os.path.join(spec, 'model', corner), name) * scale:.3g}" for corner in CORNERS]
+        cells = [transfer_cell(os.path.join(spec, "model", corner), name, scale) for corner in CORNERS]
         lines.append(f"| {text} | {unit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -397,13 +406,15 @@ settling, the in-band thermal and flicker noise, the comparator's offset and hys
 static transfer of the first integrator's sampling path. That transfer comes from a transistor run
 of the first integrator with the clock generator and bias, its inputs through 1 kohm a side, at
 eleven DC levels from -0.5 to +0.5 V: the charge per cycle against the level, fitted to third order.
-It holds what is static in the input path: the switches' resistance and the gates driven from the
-source resistance, the reference charge's dependence on the signal, and the MIM capacitors'
-voltage coefficient as the kit models it. The model bench's SFDR therefore moves with that
-transfer. The model does not hold distortion that depends on frequency or on the input's slope
+It holds what a settled DC level shows: the sampled charge's dependence on the level, from the MIM
+capacitors' voltage coefficient as the kit models it and from charge injection that depends on the
+level. The bench's windows take +1 then -1, so a reference charge that depends on the signal
+cancels, and at DC the switches settle completely, so their resistance does not show. The model
+holds neither of those, and no distortion that depends on frequency or on the input's slope
 (the input settling through 1 kohm within phase 1 at a moving input), the second integrator's
 sampling path, or metastability of the comparator. The static transfer at each corner, from the
-model bench ({run}):
+model bench ({run}), gives a harmonic as a value only where its coefficient stands at more than
+three standard errors, and otherwise as an upper bound ("below"):
 
 {transfer_table(os.path.join(build, "signoff", "rufsdm", "spec"))}
 

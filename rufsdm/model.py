@@ -1,6 +1,7 @@
 """Real-number model of the modulator, with parameters from block runs at the corner."""
 
 import argparse
+import concurrent.futures
 import csv
 import math
 import os
@@ -8,7 +9,7 @@ import re
 import subprocess
 import sys
 
-from rufsdm import blocks, spectrum
+from rufsdm import blocks, spectrum, window
 
 SOURCES = ["model/rufsdm_model.sv", "model/rufsdm_tb.sv"]
 RECORD = 1 << 18
@@ -19,8 +20,6 @@ LEVEL_DBFS = -6.0
 SMALL_DBFS = -60.0
 SWEEP_DBFS = [-100, -80, -60, -40, -20, -10, -6, -5, -4, -3.5, -3, -2.5, -2, -1.5, -1, -0.5, 0]
 AGREEMENT_DC_V = 0.2
-AGREEMENT_CYCLES = 200
-AGREEMENT_DISCARD = 20
 SEED = 7
 # the SNDR curve is kept while it stays within 3 dB of its best so far
 MSA_DROP_DB = 3.0
@@ -47,13 +46,22 @@ def compile_model(root, folder):
     return image
 
 
-def simulate(image, folder, name, parameters, cycles, tone_bin=0, peak_v=0.0, dc_v=0.0, seed=SEED):
-    """One model run; the bitstream goes to NAME.bits and the run's peaks are returned."""
+def simulate(image, folder, name, parameters, cycles, tone_bin=0, peak_v=0.0, dc_v=0.0, seed=SEED, state=None):
+    """One model run; the bitstream goes to NAME.bits and the run's peaks are returned.
+
+    A state (v1, v2, y) starts the loop from those values instead of zero, and the run then also
+    writes NAME.trace, one line an update: the decision used, v1 at the end of phase 2, v1 held,
+    v2 at the end of phase 2, v2 held and the new decision.
+    """
     # the run starts in folder, so every path it is given is absolute
     bits = os.path.abspath(os.path.join(folder, f"{name}.bits"))
     command = ["vvp", "-n", os.path.abspath(image), f"+params={os.path.abspath(parameters)}",
                f"+bits={bits}", f"+cycles={cycles}",
                f"+tone_bin={tone_bin}", f"+amplitude={peak_v:.9g}", f"+dc={dc_v:.9g}", f"+seed={seed}"]
+    if state is not None:
+        v1, v2, y = state
+        command += [f"+v1_start={v1:.12g}", f"+v2_start={v2:.12g}", f"+y_start={y}",
+                    f"+trace={os.path.abspath(os.path.join(folder, name + '.trace'))}"]
     log_path = os.path.join(folder, f"{name}.log")
     try:
         with open(log_path, "w") as handle:
@@ -73,6 +81,33 @@ def simulate(image, folder, name, parameters, cycles, tone_bin=0, peak_v=0.0, dc
     return bits, figures
 
 
+def read_trace(path, cycles):
+    """The updates of a run started from a state, as (y used, v1 end, v1 held, v2 end, v2 held, y new)."""
+    updates = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            try:
+                if len(fields) != 6:
+                    raise ValueError(f"{len(fields)} fields")
+                used, new = int(fields[0]), int(fields[5])
+                values = [float(field) for field in fields[1:5]]
+            except ValueError as error:
+                raise ModelError(f"{path}:{number}: unreadable update ({error})") from None
+            if used not in (1, -1) or new not in (1, -1):
+                raise ModelError(f"{path}:{number}: a decision is not +1 or -1")
+            updates.append((used, *values, new))
+    if len(updates) != cycles:
+        raise ModelError(f"{path}: {len(updates)} updates, not {cycles}")
+    return updates
+
+
+def from_state(image, folder, name, parameters, state, cycles, dc_v):
+    """Updates of a run that starts from the state (v1, v2, y) with a DC input."""
+    simulate(image, folder, name, parameters, cycles, dc_v=dc_v, state=state)
+    return read_trace(os.path.join(folder, f"{name}.trace"), cycles)
+
+
 def tone(image, folder, parameters, level_dbfs, name, record=RECORD, seed=SEED):
     tone_bin = spectrum.coherent_bin(TONE_HZ, record)
     bits, figures = simulate(image, folder, name, parameters, record, tone_bin, amplitude(level_dbfs), seed=seed)
@@ -82,24 +117,26 @@ def tone(image, folder, parameters, level_dbfs, name, record=RECORD, seed=SEED):
 def figures(root, folder, parameters):
     """SNDR and SFDR at -6 dBFS and dynamic range, from model runs with the given parameters."""
     image = compile_model(root, folder)
-    samples, tone_bin, peaks = tone(image, folder, parameters, LEVEL_DBFS, "tone")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        large = pool.submit(tone, image, folder, parameters, LEVEL_DBFS, "tone")
+        small = pool.submit(tone, image, folder, parameters, SMALL_DBFS, "small")
+        samples, tone_bin, peaks = large.result()
+        small_samples, small_bin, _ = small.result()
     main = spectrum.analyse(samples, tone_bin)
-    samples, tone_bin, _ = tone(image, folder, parameters, SMALL_DBFS, "small")
     return {"sndr_db": main.sndr_db, "sfdr_db": main.sfdr_db, "level_dbfs": main.level_dbfs,
-            "dr_db": spectrum.dynamic_range(samples, tone_bin, SMALL_DBFS), "v1_peak": peaks["v1_peak"],
+            "dr_db": spectrum.dynamic_range(small_samples, small_bin, SMALL_DBFS), "v1_peak": peaks["v1_peak"],
             "v2_peak": peaks["v2_peak"], "v1_swing": peaks["v1_swing"], "v2_swing": peaks["v2_swing"],
             "headroom1_v": peaks["clip1"] - peaks["v1_swing"], "headroom2_v": peaks["clip2"] - peaks["v2_swing"],
             "clips": peaks["clips"], "dc_bins_left_out": spectrum.DC_BINS,
             "counted_from_hz": spectrum.DC_BINS * spectrum.CLOCK_HZ / RECORD}
 
 
-def mean_at_dc(root, folder, parameters, level=AGREEMENT_DC_V):
-    """Bitstream mean at a DC input over the modulator bench's window."""
-    image = compile_model(root, folder)
-    bits, _ = simulate(image, folder, "agreement", parameters, AGREEMENT_CYCLES, dc_v=level)
-    samples = spectrum.read_bitstream(bits, AGREEMENT_CYCLES)
-    kept = samples[AGREEMENT_DISCARD:]
-    return float(kept.mean())
+def mean_at_dc(root, folder, parameters, level=AGREEMENT_DC_V, image=None):
+    """Bitstream mean at a DC input over the window of the agreement rows."""
+    image = image or compile_model(root, folder)
+    cycles = window.LAST_CYCLE
+    bits, _ = simulate(image, folder, f"agreement_{level:+.3g}", parameters, cycles, dc_v=level)
+    return window.mean(window.model([int(value) for value in spectrum.read_bitstream(bits, cycles)]))
 
 
 def sweep(root, folder, parameters):

@@ -1,4 +1,5 @@
-"""Transistor-level modulator run at a DC input: bitstream mean, power and end-of-run common modes."""
+"""Transistor-level modulator runs at DC inputs: bitstream mean, power, end-of-run common modes and the
+model against the transistors, in the mean and state by state."""
 
 import argparse
 import concurrent.futures
@@ -10,18 +11,18 @@ import subprocess
 import sys
 import time
 
-from rufsdm import blocks, model, netlist, waveform
+from rufsdm import blocks, model, netlist, states, waveform, window
 
 PERIOD_S = 3.90625e-6
-CYCLES = 200
-DISCARD = 20
+CYCLES = window.LAST_CYCLE
+NEGATIVE_LEVEL_V = -0.35
+NEGATIVE_CORNERS = ("tt",)
 COMMON_MODE_LIMIT_V = 0.020
 NODES = ["bs", "v1p", "v1n", "vg1p", "vg1n", "v2p", "v2n", "vg2p", "vg2n", "vcmi", "vcmo"]
 
 
 class RunError(RuntimeError):
     pass
-
 
 
 def build_deck(template, header, netlist, root, level):
@@ -38,13 +39,6 @@ def bitstream(time_s, bs, vdd, cycles=CYCLES, period=PERIOD_S):
             raise RunError(f"cycle {n + 1}: bitstream at {level:.2f} of the supply, not a logic level")
         bits.append(1 if level >= 0.8 else -1)
     return bits
-
-
-def mean(bits, discard=DISCARD):
-    kept = bits[discard:]
-    if not kept:
-        raise RunError("no cycles left after the discarded ones")
-    return sum(kept) / len(kept)
 
 
 def common_mode_errors(time_s, vectors, at):
@@ -66,7 +60,7 @@ def worst(errors):
 def measured(log, name):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
     if len(found) != 1:
-        raise RunError(f"measure {name} missing from the ngspice log")
+        raise RunError(f"{name} missing from the ngspice log")
     return float(found[0])
 
 
@@ -80,17 +74,17 @@ def merged_cells(folder, cells):
     return path
 
 
-def simulate(root, folder, header, cells, level, reference=False):
-    """One run of bench/modulator.sp in folder: its log, waveforms and seconds.
+def simulate(root, folder, header, cells, level, options=True, merge=True):
+    """One run of bench/modulator.sp in folder: its log, waveforms, seconds and step counts.
 
-    The reference run drops the deck's own options and merges no transistors, so it runs as the
-    other benches do.
+    Without options the deck's own .options line is dropped, and without merge the cells go in as
+    they are, so that the run is set up as the other benches are.
     """
     with open(os.path.join(root, "bench", "modulator.sp")) as handle:
         template = handle.read()
-    if reference:
+    if not options:
         template = re.sub(r"^\.options .*\n", "", template, flags=re.MULTILINE | re.IGNORECASE)
-    else:
+    if merge:
         cells = merged_cells(folder, cells)
     deck_path = os.path.join(folder, "modulator.sp")
     with open(deck_path, "w") as handle:
@@ -104,45 +98,75 @@ def simulate(root, folder, header, cells, level, reference=False):
         log = handle.read()
     if result.returncode != 0 or re.search(r"^\s*(Error|.*simulation\(s\) aborted)", log, re.MULTILINE | re.IGNORECASE):
         raise RunError(f"ngspice failed (exit {result.returncode}), see {log_path}")
+    counts = {"timepoints": int(measured(log, "Transient timepoints")),
+              "iterations": int(measured(log, "Transient iterations"))}
     time_s, vectors = waveform.read_columns(os.path.join(folder, "modulator_nodes.txt"), len(NODES))
-    return log, time_s, vectors, runtime
+    return log, time_s, vectors, runtime, counts
+
+
+def differential(vectors, name):
+    return [p - n for p, n in zip(vectors[NODES.index(name + "p")], vectors[NODES.index(name + "n")])]
+
+
+def trajectory(time_s, vectors, vdd, cycles=CYCLES):
+    """Decisions by the cycle that uses them, v1 and v2 at the end of each phase 2 and held in the
+    phase 1 after it."""
+    v1, v2 = differential(vectors, "v1"), differential(vectors, "v2")
+    ends = [n * PERIOD_S for n in range(1, cycles + 1)]
+    held = [(n + 0.5) * PERIOD_S for n in range(1, cycles)]
+    return states.Trajectory(bitstream(time_s, vectors[0], vdd, cycles),
+                             [waveform.value_at(time_s, v1, t) for t in ends],
+                             [waveform.value_at(time_s, v2, t) for t in ends],
+                             [waveform.value_at(time_s, v1, t) for t in held],
+                             [waveform.value_at(time_s, v2, t) for t in held])
 
 
 def run(root, folder, header, cells, vdd, level):
-    log, time_s, vectors, runtime = simulate(root, folder, header, cells, level)
-    power_uw = -measured(log, "supply_avg") * vdd * 1e6
-    bits = bitstream(time_s, vectors[0], vdd)
-    errors = common_mode_errors(time_s, vectors, CYCLES * PERIOD_S - 0.05 * PERIOD_S)
-    return mean(bits), power_uw, errors, runtime
+    """The bench at one input level in its own folder."""
+    os.makedirs(folder, exist_ok=True)
+    log, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level)
+    path = trajectory(time_s, vectors, vdd)
+    return {"mean": window.mean(window.transistor(path.decisions)),
+            "power_uw": -measured(log, "supply_avg") * vdd * 1e6,
+            "errors": common_mode_errors(time_s, vectors, CYCLES * PERIOD_S - 0.05 * PERIOD_S),
+            "runtime_s": runtime, **counts, "trajectory": path}
 
 
-def phase_ends(time_s, vectors, vdd):
-    """Decisions, and v1 and v2 at the end of each phase 1 and phase 2."""
-    v1 = [p - n for p, n in zip(vectors[NODES.index("v1p")], vectors[NODES.index("v1n")])]
-    v2 = [p - n for p, n in zip(vectors[NODES.index("v2p")], vectors[NODES.index("v2n")])]
-    ends = [t * PERIOD_S / 2 for t in range(1, 2 * CYCLES + 1)]
-    return (bitstream(time_s, vectors[0], vdd), [waveform.value_at(time_s, v1, t) for t in ends],
-            [waveform.value_at(time_s, v2, t) for t in ends])
+def phase_ends(path):
+    """v1 and v2 at every phase end, phase 1 and phase 2 in turn, from cycle 2 on."""
+    v1 = [value for pair in zip(path.v1_end, path.v1_held) for value in pair]
+    v2 = [value for pair in zip(path.v2_end, path.v2_held) for value in pair]
+    return v1, v2
 
 
 def differences(first, second):
-    """Decisions that differ, and the largest v1 and v2 differences before the first of them."""
-    bits1, v1_first, v2_first = first
-    bits2, v1_second, v2_second = second
-    differ = [n for n, (a, b) in enumerate(zip(bits1, bits2)) if a != b]
+    """Decisions that differ, and the largest v1 and v2 differences at the phase ends before the
+    first of them."""
+    differ = [n for n, (a, b) in enumerate(zip(first.decisions, second.decisions)) if a != b]
+    v1_first, v2_first = phase_ends(first)
+    v1_second, v2_second = phase_ends(second)
     until = 2 * (differ[0] if differ else CYCLES)
+    if until == 0:
+        v1_max = v2_max = float("nan")
+    else:
+        v1_max = max(abs(a - b) for a, b in zip(v1_first[:until], v1_second[:until])) * 1e6
+        v2_max = max(abs(a - b) for a, b in zip(v2_first[:until], v2_second[:until])) * 1e6
     return {
         "decisions_differing": len(differ),
         "first_differing_cycle": differ[0] + 1 if differ else 0,
-        "v1_max_uv": max(abs(a - b) for a, b in zip(v1_first[:until], v1_second[:until])) * 1e6,
-        "v2_max_uv": max(abs(a - b) for a, b in zip(v2_first[:until], v2_second[:until])) * 1e6,
-        "mean_first": mean(bits1),
-        "mean_second": mean(bits2),
+        "v1_max_uv": v1_max,
+        "v2_max_uv": v2_max,
+        "mean_first": window.mean(window.transistor(first.decisions)),
+        "mean_second": window.mean(window.transistor(second.decisions)),
     }
 
 
-def compare(root, run_folder, out, level):
-    """The bench's run against the reference run on the same cells, corner and input."""
+def compare(root, run_folder, out, level, merge_alone=False):
+    """The bench's run against the reference run on the same cells, corner and input.
+
+    The reference drops the deck's options and merges no transistors. With merge_alone the bench
+    run drops the options too, so that only the merge differs.
+    """
     header = os.path.abspath(os.path.join(run_folder, "header.spice"))
     cells = os.path.abspath(os.path.join(run_folder, "cells.spice"))
     with open(header) as handle:
@@ -154,68 +178,103 @@ def compare(root, run_folder, out, level):
     spiceinit = os.path.join(run_folder, "..", "..", "..", "spice", ".spiceinit")
     if not os.path.isfile(spiceinit):
         raise RunError(f"{spiceinit} is missing; give the folder of one corner of a signoff sim run")
+    setups = {"reference": {"options": False, "merge": False}, "bench": {"options": not merge_alone, "merge": True}}
 
     def one(name):
         folder = os.path.abspath(os.path.join(out, name))
         os.makedirs(folder, exist_ok=True)
         shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
-        _, time_s, vectors, runtime = simulate(root, folder, header, cells, level, name == "reference")
-        return phase_ends(time_s, vectors, vdd), runtime
+        _, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level, **setups[name])
+        return trajectory(time_s, vectors, vdd), runtime, counts
 
     # the two runs go side by side, one thread each
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(("reference", "bench"), pool.map(one, ("reference", "bench"))))
-    results = {}
-    for name, (ends, runtime) in runs.items():
-        results[name] = ends
+        runs = dict(zip(setups, pool.map(one, setups)))
+    for name, (_, runtime, counts) in runs.items():
         print(f"{name}_runtime_s = {runtime:.0f}")
-    return differences(results["reference"], results["bench"])
+        print(f"{name}_timepoints = {counts['timepoints']}")
+        print(f"{name}_iterations = {counts['iterations']}")
+    return differences(runs["reference"][0], runs["bench"][0])
 
 
-def model_mean(root, folder, header, netlist, vdd, level):
-    """The model's mean over the same window, with block figures of this corner."""
-    path, _ = blocks.parameter_file(root, folder, header, netlist, vdd)
-    return model.mean_at_dc(root, folder, path, level)
+def state_figures(image, folder, parameters, level, path, block_b2):
+    """The model from the transistors' state at cycle 20 against the transistor run, and the b2
+    that the run's own second-integrator steps show."""
+    quiet = states.quiet_parameters(parameters, folder)
+    runner = states.model_runner(image, folder, quiet, level, prefix=f"states_{level:+.3g}")
+    found = states.compare(path, runner, states.read_parameters(quiet))
+    a2, b2 = states.loop_coefficients(path)
+    return {"states_v1_uv": found["v1_uv"], "states_v2_mv": found["v2_mv"], "states_flip_mv": found["flip_mv"],
+            "states_cycles": found["cycles"], "states_differing": found["differing"],
+            "states_segments": found["segments"], "loop_a2": a2, "loop_b2": b2, "loop_b2_error": block_b2 / b2 - 1}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--level", type=float, default=model.AGREEMENT_DC_V,
                         help="differential input in volts (default %(default)s)")
+    parser.add_argument("--negative-level", type=float, default=NEGATIVE_LEVEL_V,
+                        help="second input, run beside the first at the corners of --negative-corners")
+    parser.add_argument("--negative-corners", default=",".join(NEGATIVE_CORNERS),
+                        help="corners that also run the second input, comma-separated (default %(default)s)")
     parser.add_argument("--compare", metavar="RUN_FOLDER",
                         help="run the bench against its reference on the header and cells of a sign-off run")
+    parser.add_argument("--merge-alone", action="store_true", help="with --compare, keep the options out of both")
     parser.add_argument("--out", default="build/modulator_compare", help="folder of the comparison runs")
     args = parser.parse_args(argv)
     root = os.getcwd()
     if args.compare:
         try:
-            found = compare(root, args.compare, args.out, args.level)
+            found = compare(root, args.compare, args.out, args.level, args.merge_alone)
         except (OSError, ValueError, RunError, waveform.WaveformError, netlist.NetlistError) as error:
             print(f"modulator: {error}", file=sys.stderr)
             return 1
         for name, value in found.items():
             print(f"{name} = {value:.4g}")
         return 0
+    if args.negative_level >= 0:
+        parser.error("--negative-level must be below zero")
+
     try:
         folder, header, cells, vdd = blocks.signoff_environment()
-        value, power_uw, errors, runtime = run(root, folder, header, cells, vdd, args.level)
-        predicted = model_mean(root, folder, header, cells, vdd, args.level)
+        levels = {"": args.level}
+        if os.environ["SIGNOFF_CORNER"] in args.negative_corners.split(","):
+            levels["_negative"] = args.negative_level
+
+        # every transistor run starts at once, one ngspice thread each, beside the block runs
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels) + 1) as pool:
+            jobs = {suffix: pool.submit(run, root, os.path.join(folder, f"level{level:+.3g}"), header, cells, vdd, level)
+                    for suffix, level in levels.items()}
+            parameters, summary = blocks.parameter_file(root, folder, header, cells, vdd)
+            image = model.compile_model(root, folder)
+            results = {suffix: job.result() for suffix, job in jobs.items()}
+
+        figures = {}
+        for suffix, level in levels.items():
+            found = results[suffix]
+            predicted = model.mean_at_dc(root, folder, parameters, level, image)
+            figures.update({f"mean{suffix}": found["mean"], f"model_mean{suffix}": predicted,
+                            f"mean_error{suffix}": abs(predicted - found["mean"]),
+                            f"power{suffix}_uw": found["power_uw"], f"runtime{suffix}_s": found["runtime_s"],
+                            f"timepoints{suffix}": found["timepoints"], f"iterations{suffix}": found["iterations"]})
+            figures.update({f"cm_{name}{suffix}_mv": error * 1e3 for name, error in found["errors"].items()})
+            state = state_figures(image, folder, parameters, level, found["trajectory"], summary["b2"])
+            figures.update({f"{name}{suffix}": value for name, value in state.items()})
     except (KeyError, OSError, ValueError, RunError, waveform.WaveformError, netlist.NetlistError, blocks.BlockError,
             model.ModelError) as error:
         print(f"modulator: {error}", file=sys.stderr)
         return 1
-    print(f"mean = {value:.4f}")
-    print(f"model_mean = {predicted:.4f}")
-    print(f"mean_error = {abs(predicted - value):.4f}")
-    print(f"power_uw = {power_uw:.3f}")
-    print(f"runtime_s = {runtime:.0f}")
-    for name, error in errors.items():
-        print(f"cm_{name}_mv = {error * 1e3:.2f}")
-    name, error = worst(errors)
-    if error > COMMON_MODE_LIMIT_V:
-        print(f"modulator: common mode {name} is {error * 1e3:.1f} mV off at the end", file=sys.stderr)
-        return 1
-    return 0
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    status = 0
+    for suffix in levels:
+        name, error = worst(results[suffix]["errors"])
+        if error > COMMON_MODE_LIMIT_V:
+            print(f"modulator: common mode {name} is {error * 1e3:.1f} mV off at the end of the run at "
+                  f"{levels[suffix]:+g} V", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -163,6 +163,31 @@ def test_transfer_fit_recovers_known_coefficients():
     assert blocks.harmonic_dbc(found["c3"], 3) == pytest.approx(20 * math.log10(2e-3 * 0.25 ** 2 / 4), abs=0.1)
 
 
+def scattered_log(levels, c2, c3, scatter_uv=2.0):
+    """A transfer log whose points carry a fixed, sign-alternating scatter."""
+    lines = []
+    for k, x in enumerate(levels):
+        step = 0.2 * (x + c2 * x ** 2 + c3 * x ** 3) + (-1) ** k * scatter_uv * 1e-6 * (1 + k % 3) / 2
+        lines.append(f"transfer_point = {x:g} {(step - blocks.IDEAL_A1 * x) * 1e6:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_resolved_coefficient_gives_its_harmonic():
+    found = blocks.fit_transfer(blocks.transfer_points(scattered_log(LEVELS, 0.0, -2e-3)))
+    assert abs(found["c3"]) > blocks.RESOLVED_SE * found["c3_se"]
+    hd3, resolved = blocks.harmonic_figure(found["c3"], found["c3_se"], 3)
+    assert resolved and hd3 == pytest.approx(blocks.harmonic_dbc(found["c3"], 3))
+
+
+def test_unresolved_coefficient_gives_a_bound():
+    found = blocks.fit_transfer(blocks.transfer_points(scattered_log(LEVELS, 0.0, 0.0)))
+    assert found["c2_se"] > 0 and found["c3_se"] > 0
+    hd2, resolved = blocks.harmonic_figure(found["c2"], found["c2_se"], 2)
+    assert not resolved
+    assert hd2 == pytest.approx(blocks.harmonic_dbc(abs(found["c2"]) + blocks.RESOLVED_SE * found["c2_se"], 2))
+    assert hd2 > blocks.harmonic_dbc(found["c2"], 2)
+
+
 def test_transfer_fit_refuses_too_few_levels():
     with pytest.raises(blocks.BlockError):
         blocks.fit_transfer(blocks.transfer_points(transfer_log([0.0, -0.5, -0.25, 0.25, 0.5])))

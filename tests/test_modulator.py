@@ -2,12 +2,16 @@ import os
 
 import pytest
 
-from rufsdm import modulator, waveform
+from rufsdm import modulator, states, waveform, window
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 PERIOD = modulator.PERIOD_S
 VDD = 1.2
+
+
+def windowed(bits):
+    return window.mean(window.transistor(bits))
 
 
 def square(levels, phase2_only=False, points=40):
@@ -30,24 +34,24 @@ def test_mean_of_a_known_pattern():
     time_s, bs = square(pattern)
     bits = modulator.bitstream(time_s, bs, VDD)
     assert bits == pattern
-    assert modulator.mean(bits) == pytest.approx(0.4)
+    assert windowed(bits) == pytest.approx(0.4)
 
 
 def test_first_cycles_are_discarded():
     pattern = [-1] * 20 + [1] * 180
     time_s, bs = square(pattern)
-    assert modulator.mean(modulator.bitstream(time_s, bs, VDD)) == pytest.approx(1.0)
+    assert windowed(modulator.bitstream(time_s, bs, VDD)) == pytest.approx(1.0)
 
 
 def test_inverted_bitstream_gives_the_opposite_sign():
     pattern = [1, 1, 1, 1, 1, 1, 1, -1, -1, -1] * 20
     time_s, bs = square([-level for level in pattern])
-    assert modulator.mean(modulator.bitstream(time_s, bs, VDD)) == pytest.approx(-0.4)
+    assert windowed(modulator.bitstream(time_s, bs, VDD)) == pytest.approx(-0.4)
 
 
 def test_decision_is_read_in_phase_two():
     time_s, bs = square([1] * 200, phase2_only=True)
-    assert modulator.mean(modulator.bitstream(time_s, bs, VDD)) == pytest.approx(1.0)
+    assert windowed(modulator.bitstream(time_s, bs, VDD)) == pytest.approx(1.0)
 
 
 def test_mid_level_bitstream_fails():
@@ -118,16 +122,18 @@ def test_bench_deck_takes_every_substitution():
     assert ".param level=0.2" in deck
 
 
+def flat(bits, v1=0.0, v2=0.0):
+    cycles = len(bits)
+    return states.Trajectory(list(bits), [v1] * cycles, [v2] * cycles, [v1] * (cycles - 1), [v2] * (cycles - 1))
+
+
 def test_differences_stop_at_the_first_differing_decision():
-    bits = [1, -1] * (modulator.CYCLES // 2)
-    v1 = [0.0] * (2 * modulator.CYCLES)
-    first = (bits, v1, v1)
-    other_bits = list(bits)
-    other_bits[30] = -other_bits[30]
-    v1_other = list(v1)
-    v1_other[10] = 2e-6
-    v1_other[100] = 1.0
-    found = modulator.differences(first, (other_bits, v1_other, v1))
+    first = flat([1, -1] * (modulator.CYCLES // 2))
+    second = flat(first.decisions)
+    second.decisions[30] = -second.decisions[30]
+    second.v1_held[10] = 2e-6
+    second.v1_end[100] = 1.0
+    found = modulator.differences(first, second)
     assert found["decisions_differing"] == 1
     assert found["first_differing_cycle"] == 31
     assert found["v1_max_uv"] == pytest.approx(2.0)
@@ -135,7 +141,30 @@ def test_differences_stop_at_the_first_differing_decision():
 
 
 def test_identical_runs_show_no_difference():
-    bits = [1, -1] * (modulator.CYCLES // 2)
-    v = [0.1] * (2 * modulator.CYCLES)
-    found = modulator.differences((bits, v, v), (bits, v, v))
+    first = flat([1, -1] * (modulator.CYCLES // 2), 0.1, 0.1)
+    found = modulator.differences(first, flat(first.decisions, 0.1, 0.1))
     assert found["decisions_differing"] == 0 and found["first_differing_cycle"] == 0
+
+
+def test_differing_first_decision_has_no_states_to_compare():
+    first = flat([1, -1] * (modulator.CYCLES // 2))
+    second = flat(first.decisions)
+    second.decisions[0] = -1
+    found = modulator.differences(first, second)
+    assert found["first_differing_cycle"] == 1
+    assert found["v1_max_uv"] != found["v1_max_uv"]
+
+
+def test_trajectory_reads_phase_ends_and_held_values():
+    cycles = 4
+    time_s = [k * PERIOD / 8 for k in range(8 * cycles + 1)]
+    bs = [VDD if (k // 8) % 2 == 0 else 0.0 for k in range(len(time_s))]
+    ramp = [k * 1e-3 for k in range(len(time_s))]
+    vectors = [bs] + [[0.0] * len(time_s) for _ in modulator.NODES[1:]]
+    vectors[modulator.NODES.index("v1p")] = ramp
+    vectors[modulator.NODES.index("v2n")] = ramp
+    path = modulator.trajectory(time_s, vectors, VDD, cycles)
+    assert path.decisions == [1, -1, 1, -1]
+    assert path.v1_end == pytest.approx([8e-3, 16e-3, 24e-3, 32e-3])
+    assert path.v1_held == pytest.approx([12e-3, 20e-3, 28e-3])
+    assert path.v2_end == pytest.approx([-8e-3, -16e-3, -24e-3, -32e-3])

@@ -64,6 +64,52 @@ def test_unclosed_subcircuit_fails():
         netlist.merge_parallel(".subckt a X Y\nX0 X Y X Y sg13_lv_nmos w=1u l=1u\n")
 
 
-def test_continued_device_line_fails():
+def test_continuation_across_comment_lines():
+    cell = """.subckt a X Y S
+X0 X Y S S sg13_lv_nmos w=1u
+* drawn fingers
+
++ l=1u
+X1 X Y S S sg13_lv_nmos w=1u l=1u
+.ends
+"""
+    text, _, saved = netlist.merge_parallel(cell)
+    assert saved == 1
+    assert devices(text)["X0"][6:] == ["l=1u", "w=1u", "m=2"]
+
+
+def test_upper_case_multiplier_and_spaced_keys():
+    cell = """.subckt a X Y S
+X0 X Y S S sg13_lv_nmos W=1u L=1u M=3
+X1 X Y S S sg13_lv_nmos w = 1u l=1u
+.ends
+"""
+    text, _, saved = netlist.merge_parallel(cell)
+    assert saved == 1
+    assert "m=4" in devices(text)["X0"]
+
+
+def test_zero_junctions_merge_only_with_zero_junctions():
+    cell = """.subckt a X Y S
+X0 X Y S S sg13_lv_nmos ad=0 pd=0 as=2p ps=6u w=4u l=1u
+X1 X Y S S sg13_lv_nmos ad=2p pd=6u as=2p ps=6u w=4u l=1u
+X2 X Y S S sg13_lv_nmos ad=0 pd=0 as=4p ps=10u w=4u l=1u
+.ends
+"""
+    text, _, saved = netlist.merge_parallel(cell)
+    merged = devices(text)
+    assert saved == 1 and set(merged) == {"X0", "X1"}
+    shared = dict(field.split("=") for field in merged["X0"][6:])
+    assert float(shared["ad"]) == 0.0 and float(shared["as"]) == pytest.approx(3e-12)
+    drawn = dict(field.split("=") for field in merged["X1"][6:])
+    assert float(drawn["ad"]) == pytest.approx(2e-12)
+
+
+def test_orphan_continuation_fails():
     with pytest.raises(netlist.NetlistError):
-        netlist.merge_parallel(".subckt a X Y\nX0 X Y X Y sg13_lv_nmos w=1u\n+ l=1u\n.ends\n")
+        netlist.merge_parallel("* cell\n+ l=1u\n.subckt a X Y\n.ends\n")
+
+
+def test_parameter_without_value_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.merge_parallel(".subckt a X Y\nX0 X Y X Y sg13_lv_nmos w=1u l\n.ends\n")

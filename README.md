@@ -83,11 +83,16 @@ noise is the sum of 18 one-pole sections, three a decade from 0.05 Hz, weighted 
 The transfer bench (bench/int1_transfer.sp) runs the first integrator with the clock generator and
 bias, its inputs through 1 kohm a side, and holds each level for two cycles with decisions +1 then
 -1, so that the reference charge cancels; the step of v1 over the two cycles, less the step at zero
-input, is the charge per cycle. The fit gives the gain error, c2 and c3, and the harmonics that
-they make at -6 dBFS. The model applies x + c2 x^2 + c3 x^3 to the sampled input. This holds the
-static nonlinearity of the input path: the switches and the source resistance, the reference
-charge's dependence on the signal, and the MIM capacitors' voltage coefficient as the kit models
-it. The model holds no distortion that depends on frequency or on the input's slope, no
+input, is the charge per cycle. The fit gives the gain error, c2 and c3 with their standard errors
+from the scatter about the fit. A harmonic at -6 dBFS is printed as a value only where its
+coefficient stands at more than three standard errors (transfer_hd2_resolved and
+transfer_hd3_resolved are then 1), and otherwise as the bound that the coefficient plus three
+standard errors sets. The model applies x + c2 x^2 + c3 x^3 to the sampled input. This holds only
+what a DC level that has settled completely shows: the sampled charge's dependence on the level,
+from the MIM capacitors' voltage coefficient as the kit models it and from charge injection that
+depends on the level. Because each window takes +1 then -1, a reference charge that depends on the
+signal cancels, and at DC the switches settle completely, so their resistance does not show. The
+model holds neither of those, no distortion that depends on frequency or on the input's slope, no
 nonlinearity of the second integrator's sampling path and no comparator metastability.
 
 The model bench prints SNDR and SFDR of a 250 Hz tone at -6 dBFS over 2^18 cycles (Hann window,
@@ -98,6 +103,28 @@ integrator's largest output within phase 2 with the kick included (v1_swing, v2_
 headroom to the clipping level (headroom1_v, headroom2_v), which the rows model_headroom1 and
 model_headroom2 hold at zero or more at every corner. Noise comes from seeded generators with
 fixed seeds. The comparator's own noise and the second integrator's noise are not modelled.
+
+The modulator bench compares the model with its transistor run in two ways. The agreement rows
+compare bitstream means over one window, cycles 21 to 200 of the transistor run, which
+rufsdm/window.py defines for both time lines: the decision that the transistors use in phase 2 of
+cycle n is taken on v2 at the end of cycle n - 1, and the model's bitstream entry k (from 0) is the
+decision used in its update k + 2, so the model's window is its entries 19 to 198. A mean over 180
+cycles is set by the input-to-reference charge ratio and by where v1 ends, so it also holds for a
+model whose loop coefficients, comparator offset or hysteresis are wrong. The state rows
+(states_v1, states_v2 and states_flip, at every corner) therefore start the model, without noise,
+from the transistor run's state at the end of cycle 20 (v1 and v2 held in the phase 1 that
+follows, and the decision used in cycle 21) on the same DC input. v1 and v2 are compared at the end
+of every phase 2 and in the phase 1 after it, up to the first decision that differs. There the
+model starts again from the transistor state, up to 40 times in 180 cycles. The bench prints the
+largest v1 and v2 differences, the cycles to the first differing decision (states_cycles), the
+number of differing decisions, and for each of them how far the transistor's v2 lay on the far
+side of the model's comparator threshold (states_flip_mv). The bars were set from the model's
+stated accuracy before the first run, with the reasoning beside the rows in signoff/rufsdm.toml:
+250 uV on v1, 5 mV on v2 and 1 mV at a differing decision. The tests in tests/test_states.py run
+2000-cycle trajectories that the model itself makes: the unchanged model passes all three bars,
+and a2 10 % high or low, or a 5 mV comparator offset, fails one. The bench also fits a2 and b2 to
+the transistor run's own second-integrator steps (loop_a2, loop_b2) and prints how far the block
+fit's b2 lies from the loop's (loop_b2_error).
 
 `make model` runs the model bench at one corner and then the level sweep, from -100 to 0 dBFS over
 2^17 cycles a level. Each level records SNDR, both swings with the kick, and clips. The maximum
