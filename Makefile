@@ -44,10 +44,11 @@ layout: layout-draw
 	python3 -m rufsdm.layout_rules build/layout/*.gds
 	signoff run signoff/core.toml
 
-# block runs and the model at one corner, then sndr against input level from the same parameters
+# block runs and the model at one corner, then from the same parameters sndr against input level with
+# the overload level, and the stability limit over three seeds and three tones
 model:
 	signoff sim $(CONFIG) model --corner $(corner_name) --out build/signoff/model
-	python3 -m rufsdm.model sweep --params build/signoff/model/spec/model/$(corner_name)/model.params --out build/model
+	python3 -m rufsdm.sweep --params build/signoff/model/spec/model/$(corner_name)/model.params --out build/model
 
 # the modulator bench's deck against its reference (no deck options, transistors unmerged) at tt,
 # 200 cycles each, decision by decision and v1 and v2 at every phase end; LEVEL=-0.35 sets the

@@ -6,13 +6,14 @@ import math
 import os
 import subprocess
 import sys
+import textwrap
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from rufsdm import blocks, model, noise, spectrum  # noqa: E402
+from rufsdm import blocks, noise, spectrum, sweep  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CORNER_TEXT = {
@@ -188,7 +189,7 @@ def spectrum_plot(bits, tone_bin, path, caption):
     return result
 
 
-def sweep_plot(sweep_csv, msa_dbfs, path, caption):
+def sweep_plot(sweep_csv, overload_dbfs, path, caption):
     levels, sndr = [], []
     with open(sweep_csv, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -198,8 +199,8 @@ def sweep_plot(sweep_csv, msa_dbfs, path, caption):
         raise DatasheetError(f"{sweep_csv} holds no levels")
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(levels, sndr, marker="o", markersize=3)
-    axis.axvline(msa_dbfs, color="grey", linestyle="--", linewidth=0.8)
-    axis.text(msa_dbfs, min(sndr), f" maximum stable\n amplitude {msa_dbfs:g} dBFS", fontsize=7, va="bottom",
+    axis.axvline(overload_dbfs, color="grey", linestyle="--", linewidth=0.8)
+    axis.text(overload_dbfs, min(sndr), f"overload level\n{overload_dbfs:g} dBFS ", fontsize=7, va="bottom",
               ha="right")
     axis.set_xlabel("input level (dBFS)")
     axis.set_ylabel("SNDR (dB)")
@@ -212,16 +213,31 @@ def sweep_plot(sweep_csv, msa_dbfs, path, caption):
     return max(zip(sndr, levels))
 
 
-def maximum_stable(model_dir):
-    """The maximum stable amplitude that make model's sweep wrote, in dBFS."""
-    path = os.path.join(model_dir, "msa.txt")
+def levels(model_dir):
+    """The overload level and the stability limit that make model's sweep wrote, in dBFS."""
+    path = os.path.join(model_dir, sweep.RESULTS)
     try:
         with open(path) as handle:
-            return blocks.printed(handle.read(), "msa_dbfs")
+            text = handle.read()
+        return blocks.printed(text, "overload_dbfs"), blocks.printed(text, "stability_limit_dbfs")
     except OSError as error:
         raise DatasheetError(f"{path}: {error.strerror}; run make model first") from None
     except blocks.BlockError as error:
         raise DatasheetError(f"{path}: {error}") from None
+
+
+def stability_text(limit_dbfs):
+    """The stability limit and what it is, for the curves section."""
+    grid, seeds, tones = sweep.STABILITY_DBFS, sweep.STABILITY_SEEDS, sweep.STABILITY_TONES_HZ
+    top = ", the top of the grid" if limit_dbfs == max(grid) else ""
+    text = (f"The stability limit is {limit_dbfs:g} dBFS{top}. At each level from {min(grid):g} to "
+            f"{max(grid):g} dBFS in {grid[1] - grid[0]:g} dB steps the model runs {len(seeds) * len(tones)} "
+            f"records of 2^{sweep.RECORD.bit_length() - 1} cycles, noise seeds "
+            f"{', '.join(map(str, seeds[:-1]))} and {seeds[-1]} each with tones near "
+            f"{', '.join(f'{hz:g}' for hz in tones[:-1])} and {tones[-1]:g} Hz; the limit is the highest "
+            "level up to which every run stays bounded, that is nothing clips and both integrators' largest "
+            "swings, phase-2 kick included, stay within their clipping levels.")
+    return textwrap.fill(text, 100)
 
 
 TRANSFER = [("transfer_gain_error", "gain error", 100, "%"), ("transfer_c2", "second order, c2", 1, "1/V"),
@@ -317,8 +333,8 @@ def write(build, model_dir, doc, root):
     tone_bin = spectrum.coherent_bin(250.0, 1 << 18)
     tone = spectrum_plot(os.path.join(model_dir, "tone.bits"), tone_bin, os.path.join(doc, "datasheet_spectrum.png"),
                          model_run)
-    msa_dbfs = maximum_stable(model_dir)
-    peak_sndr, peak_level = sweep_plot(os.path.join(model_dir, "sweep.csv"), msa_dbfs,
+    overload_dbfs, limit_dbfs = levels(model_dir)
+    peak_sndr, peak_level = sweep_plot(os.path.join(model_dir, "sweep.csv"), overload_dbfs,
                                        os.path.join(doc, "datasheet_sndr.png"), model_run)
     try:
         dr_db = rufsdm_values["dynamic_range"]["tt"][0]
@@ -386,13 +402,14 @@ and {tone.sfdr_db:.1f} dB SFDR in the 1 kHz band at tt ({model_run}).
 SNDR against input level peaks at {peak_sndr:.1f} dB at {peak_level:g} dBFS ({model_run},
 2^17 cycles a level, from -100 to 0 dBFS).
 
-The maximum stable amplitude is {msa_dbfs:g} dBFS: the highest level of the sweep up to which no
-integrator output clips, both outputs stay within their clipping levels with the phase-2 kick
-included, and SNDR stays within {model.MSA_DROP_DB:g} dB of its best at the lower levels.
+The overload level is {overload_dbfs:g} dBFS: the highest level of the sweep up to which SNDR stays
+within {sweep.OVERLOAD_DROP_DB:g} dB of its best at the lower levels.
+
+{stability_text(limit_dbfs)}
 
 Dynamic range is the power of a full-scale sine over the in-band noise and distortion with a
--60 dBFS input: {dr_db:.1f} dB (model bench at tt, {run}). Against a sine at the maximum stable
-amplitude it is {dr_db + msa_dbfs:.1f} dB.
+-60 dBFS input: {dr_db:.1f} dB (model bench at tt, {run}). Against a sine at the overload level
+it is {dr_db + overload_dbfs:.1f} dB.
 
 The spectrum leaves out bins 0 to {spectrum.DC_BINS - 1}, so the model counts flicker noise from
 {spectrum.DC_BINS * spectrum.CLOCK_HZ / (1 << 18):.1f} Hz in a 2^18-cycle record. The noise figures

@@ -2,8 +2,6 @@
 
 import argparse
 import concurrent.futures
-import csv
-import math
 import os
 import re
 import subprocess
@@ -13,16 +11,12 @@ from rufsdm import blocks, spectrum, window
 
 SOURCES = ["model/rufsdm_model.sv", "model/rufsdm_tb.sv"]
 RECORD = 1 << 18
-SWEEP_RECORD = 1 << 17
 TONE_HZ = 250.0
 FULL_SCALE_V = 0.5
 LEVEL_DBFS = -6.0
 SMALL_DBFS = -60.0
-SWEEP_DBFS = [-100, -80, -60, -40, -20, -10, -6, -5, -4, -3.5, -3, -2.5, -2, -1.5, -1, -0.5, 0]
 AGREEMENT_DC_V = 0.2
 SEED = 7
-# the SNDR curve is kept while it stays within 3 dB of its best so far
-MSA_DROP_DB = 3.0
 TIMEOUT_S = 900
 
 
@@ -139,36 +133,6 @@ def mean_at_dc(root, folder, parameters, level=AGREEMENT_DC_V, image=None):
     return window.mean(window.model([int(value) for value in spectrum.read_bitstream(bits, cycles)]))
 
 
-def sweep(root, folder, parameters):
-    """SNDR, swings with the kick and clips against input level, for the datasheet's curves."""
-    image = compile_model(root, folder)
-    rows = []
-    for level in SWEEP_DBFS:
-        samples, tone_bin, peaks = tone(image, folder, parameters, level, "sweep", SWEEP_RECORD)
-        rows.append({"level_dbfs": level, "sndr_db": spectrum.analyse(samples, tone_bin).sndr_db,
-                     "v1_swing": peaks["v1_swing"], "v2_swing": peaks["v2_swing"],
-                     "clip1": peaks["clip1"], "clip2": peaks["clip2"], "clips": int(peaks["clips"])})
-    samples, tone_bin, _ = tone(image, folder, parameters, LEVEL_DBFS, "tone")
-    return rows, samples, tone_bin
-
-
-def stable(row, best_sndr_db):
-    """A level is stable when no output clips, both swings stay inside their clipping levels with the
-    kick, and the SNDR lies within MSA_DROP_DB of the best SNDR of the levels below it."""
-    return (row["clips"] == 0 and row["v1_swing"] <= row["clip1"] and row["v2_swing"] <= row["clip2"]
-            and row["sndr_db"] >= best_sndr_db - MSA_DROP_DB)
-
-
-def maximum_stable(rows):
-    """The highest level up to which every level of the sweep is stable, or None if the first is not."""
-    found, best = None, -math.inf
-    for row in sorted(rows, key=lambda row: row["level_dbfs"]):
-        if not stable(row, best):
-            break
-        found, best = row["level_dbfs"], max(best, row["sndr_db"])
-    return found
-
-
 def bench():
     root = os.getcwd()
     try:
@@ -183,42 +147,12 @@ def bench():
     return 0
 
 
-def make_sweep(params, out):
-    root = os.getcwd()
-    try:
-        os.makedirs(out, exist_ok=True)
-        rows, samples, tone_bin = sweep(root, out, os.path.abspath(params))
-    except (OSError, ValueError, ModelError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    with open(os.path.join(out, "sweep.csv"), "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-    for row in rows:
-        print(f"{row['level_dbfs']:6.1f} dBFS  SNDR {row['sndr_db']:6.2f} dB  v1 {row['v1_swing']:.3f} V"
-              f"  v2 {row['v2_swing']:.3f} V  clips {row['clips']}")
-    msa = maximum_stable(rows)
-    if msa is None:
-        print("model: no level of the sweep is stable", file=sys.stderr)
-        return 1
-    with open(os.path.join(out, "msa.txt"), "w") as handle:
-        handle.write(f"msa_dbfs = {msa:g}\n")
-    print(f"msa_dbfs = {msa:g}")
-    return 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="block runs and model figures at the signoff corner")
-    level = commands.add_parser("sweep", help="SNDR against input level from a parameter file")
-    level.add_argument("--params", required=True)
-    level.add_argument("--out", required=True)
-    args = parser.parse_args(argv)
-    if args.command == "bench":
-        return bench()
-    return make_sweep(args.params, args.out)
+    parser.parse_args(argv)
+    return bench()
 
 
 if __name__ == "__main__":

@@ -69,3 +69,41 @@ def test_noise_curve_is_in_nv_per_root_hz(tmp_path):
     (tmp_path / "noise_amplifier.txt").write_text(lines)
     density = datasheet.noise_plot(str(tmp_path), str(tmp_path / "noise.png"), "test")
     assert density[0] == pytest.approx(250.0)
+
+
+def test_levels_read_the_overload_level_and_the_stability_limit(tmp_path):
+    (tmp_path / "levels.txt").write_text("overload_dbfs = -2\nstability_limit_dbfs = -1.5\n")
+    assert datasheet.levels(str(tmp_path)) == (-2.0, -1.5)
+
+
+def test_missing_or_incomplete_levels_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make model"):
+        datasheet.levels(str(tmp_path))
+    # the file of the earlier sweep is not read
+    (tmp_path / "msa.txt").write_text("msa_dbfs = -2\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.levels(str(tmp_path))
+    for text in ("overload_dbfs = -2\n", "stability_limit_dbfs = -1.5\n",
+                 "overload_dbfs = -2\nstability_limit_dbfs = -1.5\nstability_limit_dbfs = -1\n",
+                 "overload_dbfs = low\nstability_limit_dbfs = -1.5\n"):
+        (tmp_path / "levels.txt").write_text(text)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.levels(str(tmp_path))
+
+
+def test_stability_text_says_what_is_run_and_what_bounded_means():
+    text = " ".join(datasheet.stability_text(-1.5).split())
+    assert text.startswith("The stability limit is -1.5 dBFS. ")
+    assert "from -6 to 0 dBFS in 0.5 dB steps" in text
+    assert "seeds 7, 11 and 13" in text and "50, 250 and 900 Hz" in text
+    assert "nothing clips" in text and "within their clipping levels" in text
+    assert "top of the grid" in datasheet.stability_text(0.0)
+
+
+def test_sndr_curve_marks_the_overload_level(tmp_path):
+    (tmp_path / "sweep.csv").write_text("level_dbfs,sndr_db\n-20,60\n-3,77\n-2,75\n-1,70\n")
+    assert datasheet.sweep_plot(str(tmp_path / "sweep.csv"), -2, str(tmp_path / "sndr.png"), "test") == (77, -3)
+    assert (tmp_path / "sndr.png").stat().st_size > 0
+    (tmp_path / "empty.csv").write_text("level_dbfs,sndr_db\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sweep_plot(str(tmp_path / "empty.csv"), -2, str(tmp_path / "empty.png"), "test")

@@ -134,29 +134,3 @@ def test_swing_holds_the_kick(image, tmp_path):
     assert kicked["v1_swing"] > kicked["v1_peak"] + 0.01
     assert kicked["v2_swing"] > kicked["v2_peak"]
     assert kicked["clip1"] == 0.8 and kicked["clip2"] == 0.8
-
-
-def sweep_row(level, sndr, v2=0.3, clips=0):
-    return {"level_dbfs": level, "sndr_db": sndr, "v1_swing": 0.3, "v2_swing": v2, "clip1": 0.8, "clip2": 0.8,
-            "clips": clips}
-
-
-def test_maximum_stable_amplitude_stops_at_the_first_fault():
-    rows = [sweep_row(-20, 60), sweep_row(-6, 74), sweep_row(-3, 77), sweep_row(-2, 74.5), sweep_row(-1, 73.9),
-            sweep_row(0, 79)]
-    assert model.maximum_stable(rows) == -2
-    rows = [sweep_row(-20, 60), sweep_row(-6, 74), sweep_row(-3, 77, v2=0.81), sweep_row(-1, 79)]
-    assert model.maximum_stable(rows) == -6
-    rows = [sweep_row(-20, 60), sweep_row(-6, 74, clips=1), sweep_row(-1, 79)]
-    assert model.maximum_stable(rows) == -20
-    assert model.maximum_stable([sweep_row(-20, 60, clips=2)]) is None
-
-
-def test_maximum_stable_amplitude_reads_levels_in_order():
-    rows = [sweep_row(-1, 60), sweep_row(-20, 60), sweep_row(-6, 74)]
-    assert model.maximum_stable(rows) == -6
-
-
-def test_sweep_reaches_full_scale():
-    assert max(model.SWEEP_DBFS) == 0
-    assert model.LEVEL_DBFS in model.SWEEP_DBFS

@@ -126,11 +126,16 @@ and a2 10 % high or low, or a 5 mV comparator offset, fails one. The bench also 
 the transistor run's own second-integrator steps (loop_a2, loop_b2) and prints how far the block
 fit's b2 lies from the loop's (loop_b2_error).
 
-`make model` runs the model bench at one corner and then the level sweep, from -100 to 0 dBFS over
-2^17 cycles a level. Each level records SNDR, both swings with the kick, and clips. The maximum
-stable amplitude is the highest level up to which no output clips, both swings stay within their
-clipping levels and the SNDR stays within 3 dB of its best at the lower levels; the sweep writes it
-to msa.txt, and the datasheet gives the dynamic range against it as well as against full scale.
+`make model` runs the model bench at one corner and then `python3 -m rufsdm.sweep` on the bench's
+parameter file. Its level sweep runs from -100 to 0 dBFS over 2^17 cycles a level at the bench's
+tone and seed, and records SNDR, both swings with the kick, and clips. The overload level is the
+highest level up to which the SNDR stays within 3 dB of its best at the lower levels; the datasheet
+marks it on the curve and gives the dynamic range against it as well as against full scale. The
+stability limit is the highest level from -6 to 0 dBFS, in 0.5 dB steps, up to which all nine runs
+of a level (seeds 7, 11 and 13, each with tones near 50, 250 and 900 Hz, 2^17 cycles) are bounded:
+no clips, and both integrators' swings with the kick within their clipping levels. The runs go
+through three workers, a failed run fails the command, and the sweep writes both figures to
+build/model/levels.txt, the tables to sweep.csv and stability.csv.
 
 ## Results
 
@@ -231,8 +236,16 @@ c2 = 0.008 /V takes the SFDR to 60 dB, so a distorting input path would show in 
 
 `make model` at tt on commit 0bc6dac swept the level from -100 to 0 dBFS (2^17 cycles a level).
 SNDR peaks at 80.2 dB at -3.5 dBFS and falls to 77.8 dB at -2 dBFS, 71.9 dB at -1 dBFS and
-48.0 dB at 0 dBFS, where both integrators clip (9017 clips). The maximum stable amplitude is
--2 dBFS, so the dynamic range against it is 83.4 dB at tt, against 85.4 dB against full scale.
+48.0 dB at 0 dBFS, where the second integrator reaches its clipping level (9017 clips; the first
+swings to 0.476 V of its 0.845 V). The overload level is -2 dBFS, so the dynamic range against it
+is 83.4 dB at tt, against 85.4 dB against full scale.
+
+The stability runs (`python3 -m rufsdm.sweep` on the tt parameters of the model bench, on 37d1278
+with the sweep of review R28, whose level sweep gave the figures above to the hundredth) found all
+nine runs bounded at every level from -6 to -0.5 dBFS, so the stability limit is -0.5 dBFS. At
+-0.5 dBFS the largest swings were 0.434 V of 0.845 V and 0.450 V of 0.844 V and the SNDR 65.6 to
+81.3 dB; at 0 dBFS no run was bounded, the second integrator reached its clipping level in each
+and the nine runs clipped 62294 times.
 
 ### Decimator
 
@@ -314,7 +327,10 @@ the same 200 decisions, v1 within 47.7 uV and v2 within 788 uV at every phase en
 against 870 s.
 
 `make model` took 10 minutes at tt on commit 0bc6dac, beside the CI run, most of it the sweep of
-seventeen levels.
+seventeen levels. With the stability runs of review R28 the sweep is 135 model runs (the seventeen
+levels, 117 stability runs of 2^17 cycles and the 2^18-cycle tone), about 20 s of CPU each; through
+three workers it took 17.7 minutes (2806 s of CPU) on a machine shared with other jobs, after 6.4
+minutes of the model bench.
 
 ## Tools
 
@@ -333,7 +349,7 @@ seventeen levels.
     make sim        # every bench at tt; CORNER=ss VDD=1.08 TEMP=85 picks a corner and overrides it
     make layout     # draws ota and switchcap1, measures two kit rules, runs signoff/core.toml
     make check      # the Python tests, make layout, then signoff run signoff/rufsdm.toml
-    make model      # block runs and the model at tt: SNDR, SFDR, dynamic range, then the level sweep to 0 dBFS
+    make model      # block runs and the model at tt, then the level sweep, overload level and stability limit
     make deck-compare  # the modulator bench's deck against its reference deck at tt, 200 cycles (not in CI)
     make decim      # the decimator testbench and reset test in Icarus, then its OpenROAD flow
     make datasheet  # doc/datasheet.md and its curves from the last sign-off and model runs

@@ -115,13 +115,17 @@ and 93.0 dB SFDR in the 1 kHz band at tt (`make model` at tt on commit 0bc6dac).
 SNDR against input level peaks at 80.2 dB at -3.5 dBFS (`make model` at tt on commit 0bc6dac,
 2^17 cycles a level, from -100 to 0 dBFS).
 
-The maximum stable amplitude is -2 dBFS: the highest level of the sweep up to which no
-integrator output clips, both outputs stay within their clipping levels with the phase-2 kick
-included, and SNDR stays within 3 dB of its best at the lower levels.
+The overload level is -2 dBFS: the highest level of the sweep up to which SNDR stays
+within 3 dB of its best at the lower levels.
+
+The stability limit is -0.5 dBFS. At each level from -6 to 0 dBFS in 0.5 dB steps the model runs 9
+records of 2^17 cycles, noise seeds 7, 11 and 13 each with tones near 50, 250 and 900 Hz; the limit
+is the highest level up to which every run stays bounded, that is nothing clips and both
+integrators' largest swings, phase-2 kick included, stay within their clipping levels.
 
 Dynamic range is the power of a full-scale sine over the in-band noise and distortion with a
--60 dBFS input: 85.4 dB (model bench at tt, `make check` on commit 0bc6dac). Against a sine at the maximum stable
-amplitude it is 83.4 dB.
+-60 dBFS input: 85.4 dB (model bench at tt, `make check` on commit 0bc6dac). Against a sine at the overload level
+it is 83.4 dB.
 
 The spectrum leaves out bins 0 to 2, so the model counts flicker noise from
 2.9 Hz in a 2^18-cycle record. The noise figures
