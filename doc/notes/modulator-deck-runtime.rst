@@ -106,3 +106,35 @@ chgtol 1e-13 gave 6 differing decisions from cycle 174, v1 within
 78.7 uV and v2 within 1.8 mV before it, with the same mean. In the earlier session, 200 cycles of
 the deck as it was against the same deck with the pin load gave no differing decision, v1 within
 11 uV and v2 within 314 uV.
+
+Further comparisons
+-------------------
+
+The first comparison changed the merge and the charge floor together, at one corner and one
+input. Four more were made on the header and cells of a sign-off run, each over all 200 cycles.
+The ss_hot and ff_hot runs at +0.2 V were made beside the CI run of commit 3b71f5e, on another
+machine of the same kind, with the review of that change. The other two come from `python3 -m
+rufsdm.modulator --compare` with the code of commit b211a2b, on the folder of `signoff sim
+signoff/rufsdm.toml modulator --corner tt`, the second with `--merge-alone` (`make deck-compare LEVEL=-0.35` and
+`make deck-compare MERGE_ALONE=1` run the same). In the merge-alone run both decks drop the
+options, so only the merge differs.
+
+========================== ========= ========== ========= ========= =============
+Comparison                 Differing v1 largest v2        Mean,     Timepoints,
+                           decisions            largest   both      reference and
+                                                                    bench
+========================== ========= ========== ========= ========= =============
+ss_hot, +0.2 V             0 of 200  31 uV      379 uV    0.3889    not recorded
+ff_hot, +0.2 V             0 of 200  19 uV      616 uV    0.3889    not recorded
+tt, -0.35 V                0 of 200  86.3 uV    203 uV    -0.7000   232,582 and
+                                                                    181,880
+tt, +0.2 V, merge alone    0 of 200  35.1 uV    1130 uV   0.4000    237,807 and
+                                                                    240,069
+========================== ========= ========== ========= ========= =============
+
+The merge alone leaves the number of timepoints as it was, and the charge floor takes out about a
+fifth of them. The merge cuts the time of each point instead: the two tt runs of the merge alone
+took 1570 s unmerged and 1089 s merged. Those runs shared the machine with up to twelve other
+jobs, so their seconds are about twice what the same decks take on a quiet machine. No comparison
+gave a differing decision, and v1 stayed within 86.3 uV at every phase end, about 2.5 times the
+first integrator's thermal noise per cycle.
