@@ -4,11 +4,16 @@ both integrators through large steps, with clock generator, bias and comparator
 vdd vdd 0 {vdd}
 
 * input steps, 0.6 V common mode, 1 kohm per side
-* Cycles 0 to 3 hold v1 near zero. Cycles 4 to 7 take v1 through 0.15, 0.30, 0.15 and 0 V, each a
-* 0.15 V step against a 0.75 V swing of the sampling plates, and v2 through steps of both signs.
-* The input changes in phase 2, while its gates are off.
-vinp sp 0 pwl(0 0.6 14.1u 0.6 14.11u 0.725 21.9u 0.725 21.91u 0.475)
-vinn sn 0 pwl(0 0.6 14.1u 0.6 14.11u 0.475 21.9u 0.475 21.91u 0.725)
+* Cycles 0 to 3 hold the input at zero while the decisions alternate. Over cycles 4 to 11 the input
+* is +0.25, +0.25, -0.25, -0.25, -0.25, -0.25, +0.25, +0.25 V (and stays at +0.25 V) and the decision
+* -1, +1, -1, +1, -1, +1, +1, -1. Input, decision and a constant are orthogonal over the eight
+* cycles, and so are the next cycle's input, the decision and a constant, so that the fit separates
+* the input and reference coefficients, the offset and the steps at the end of phase 2. v1 moves
+* through 0.15, 0.10, 0.15, 0, 0.05, -0.10, -0.15 and 0 V (four steps of 0.15 V for the settling
+* figures, four of 0.05 V), v2 within 0.1 V of zero. The input changes in phase 2, while its gates
+* are off.
+vinp sp 0 pwl(0 0.6 14.1u 0.6 14.11u 0.725 21.9u 0.725 21.91u 0.475 37.5u 0.475 37.51u 0.725)
+vinn sn 0 pwl(0 0.6 14.1u 0.6 14.11u 0.475 21.9u 0.475 21.91u 0.725 37.5u 0.725 37.51u 0.475)
 rinp sp inp 1k noisy=0
 rinn sn inn 1k noisy=0
 
@@ -20,10 +25,13 @@ rrefn rn refn 100 noisy=0
 crefp refp 0 20p
 crefn refn 0 20p
 
-* clock, high in phase 1; decisions +1 -1 +1 -1, then -1 -1 +1 +1, each 20 ns after the rising edge
+* clock, high in phase 1; decisions +1 -1 +1 -1, then -1 +1 -1 +1 -1 +1 +1 -1, each 20 ns after the
+* rising edge that starts the cycle
 vclk ck 0 pulse(0 {vdd} 0 2n 2n 1.951125u 3.90625u)
 rclk ck clk 1k noisy=0
-vbs bss 0 pwl(0 {vdd} 3.92625u {vdd} 3.92825u 0 7.83250u 0 7.83450u {vdd} 11.73875u {vdd} 11.74075u 0 23.45750u 0 23.45950u {vdd})
+vbs bss 0 pwl(0 {vdd} 3.92625u {vdd} 3.92825u 0 7.83250u 0 7.83450u {vdd} 11.73875u {vdd} 11.74075u 0
++ 19.55125u 0 19.55325u {vdd} 23.45750u {vdd} 23.45950u 0 27.36375u 0 27.36575u {vdd}
++ 31.27000u {vdd} 31.27200u 0 35.17625u 0 35.17825u {vdd} 42.98875u {vdd} 42.99075u 0)
 rbs bss bs 1k noisy=0
 
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
@@ -64,8 +72,8 @@ bhold8 vg2n 0 i=v(hold)*(v(vg2n)-v(vcmi))*0.1
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(phi2e) v(vdd)
-* eight cycles and the ninth phase 1; the step control resolves the slewing
-tran 5n 33.2u 0 5n uic
+* twelve cycles and the thirteenth phase 1; the step control resolves the slewing
+tran 5n 48.83u 0 5n uic
 wrdata settling.txt v(v1p) v(v1n) v(v2p) v(v2n) v(phi2e) v(vdd)
 .endc
 .end

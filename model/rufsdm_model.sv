@@ -22,11 +22,24 @@ module rufsdm_model #(
     localparam real FLICKER_LOW_HZ = 0.05;
 
     // loop coefficients, as capacitor ratios
-    real a1 = 0.2;              // Cs1/Ci1, input and reference
+    real a1 = 0.2;              // Cs1/Ci1, input
+    real r1 = 0.2;              // Cs1/Ci1, reference
     real a2 = 0.25;             // Cs2/Ci2
     real b2 = 0.1;              // Cd2/Ci2
     real parasitic1 = 0.2;      // virtual-ground capacitance over Ci1
     real parasitic2 = 1.0;      // virtual-ground capacitance over Ci2
+
+    // charge over Ci that phase 2 adds beside the coefficients, and the step of each output from the
+    // end of phase 2 to the next phase 1: step + step_y times the decision used in that phase 2, and
+    // for v1 step1_x times the input that the next phase 1 samples, whose plates couple to the
+    // virtual grounds; the model takes the input just used for it, as it changes little a cycle
+    real offset1 = 0.0;
+    real step1 = 0.0;
+    real step1_y = 0.0;
+    real step1_x = 0.0;
+    real offset2 = 0.0;
+    real step2 = 0.0;
+    real step2_y = 0.0;
 
     // static transfer of the first sampling path, beyond its gain (1/V, 1/V^2)
     real transfer2 = 0.0;
@@ -58,6 +71,8 @@ module rufsdm_model #(
     // state
     real v1 = 0.0;
     real v2 = 0.0;
+    real v1_end = 0.0;          // at the end of phase 2; v1 and v2 are held in phase 1
+    real v2_end = 0.0;
     real x = 0.0;
     real v1_peak = 0.0;
     real v2_peak = 0.0;
@@ -101,6 +116,14 @@ module rufsdm_model #(
     task automatic set_parameter(input logic [8*24-1:0] key, input integer index, input real value);
         case (key)
             "a1":                    a1 = value;
+            "r1":                    r1 = value;
+            "offset1":               offset1 = value;
+            "step1":                 step1 = value;
+            "step1_y":               step1_y = value;
+            "step1_x":               step1_x = value;
+            "offset2":               offset2 = value;
+            "step2":                 step2 = value;
+            "step2_y":               step2_y = value;
             "a2":                    a2 = value;
             "b2":                    b2 = value;
             "parasitic1":            parasitic1 = value;
@@ -248,7 +271,7 @@ module rufsdm_model #(
         return swing;
     endfunction
 
-    // phase 2 ends, then the comparator decides on v2
+    // phase 2 ends, each output steps, then the comparator decides on v2
     always @(posedge clk or negedge rst_n) begin : cycle
         real target1, target2, next1, next2, threshold;
         if (!rst_n) begin
@@ -257,17 +280,23 @@ module rufsdm_model #(
             y = -1;
             bs <= 1'b0;
         end else begin
-            target1 = static_output(1, v1, a1 * (transferred(x) - y * VREF), a1, parasitic1);
-            target2 = static_output(2, v2, a2 * v1 - b2 * y * VREF, a2 + b2, parasitic2);
+            target1 = static_output(1, v1, a1 * transferred(x) - r1 * y * VREF + offset1, a1, parasitic1);
+            target2 = static_output(2, v2, a2 * v1 - b2 * y * VREF + offset2, a2 + b2, parasitic2);
             next1 = clipped(settled_output(v1, target1, kick1, slew1, tau1), clip1);
             next2 = clipped(settled_output(v2, target2, kick2, slew2, tau2), clip2);
             v1_swing = farthest(v1_swing, v1, target1, next1, kick1);
             v2_swing = farthest(v2_swing, v2, target2, next2, kick2);
-            v1 = next1;
-            v2 = next2;
+            v1_end = next1;
+            v2_end = next2;
+            // the phase-2 switches open and the sampling plates go to the input: the outputs step by
+            // charge that depends on the decision used and on the input
+            v1 = next1 + step1 + step1_y * y + step1_x * x;
+            v2 = next2 + step2 + step2_y * y;
             if ($abs(v1) > v1_peak) v1_peak = $abs(v1);
             if ($abs(v2) > v2_peak) v2_peak = $abs(v2);
 
+            // STROBE rises with PHI1, from the same node of the clock generator, tens of ns after PHI2E
+            // and PHI2 have fallen, so the comparator sees v2 after its phase-2-end step
             threshold = comparator_offset - 0.5 * comparator_hysteresis * y;
             y = (v2 > threshold) ? 1 : -1;
             bs <= (y > 0);

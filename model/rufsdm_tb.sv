@@ -21,7 +21,11 @@ module rufsdm_tb;
     always #(PERIOD / 2.0) clk = ~clk;
 
     initial begin : run
-        integer bits_file;
+        integer bits_file, trace_file;
+        string  trace_path;
+        real    v1_start, v2_start;
+        int     y_start, y_used;
+        bit     from_state;
 
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("tone_bin=%d", tone_bin));
@@ -30,21 +34,41 @@ module rufsdm_tb;
         void'($value$plusargs("bits=%s", bits_path));
         bits_file = $fopen(bits_path, "w");
         if (bits_file == 0) $fatal(1, "cannot write %s", bits_path);
+        trace_file = 0;
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace_file = $fopen(trace_path, "w");
+            if (trace_file == 0) $fatal(1, "cannot write %s", trace_path);
+        end
+        from_state = $value$plusargs("v1_start=%f", v1_start);
+        if (from_state) begin
+            if (!$value$plusargs("v2_start=%f", v2_start) || !$value$plusargs("y_start=%d", y_start))
+                $fatal(1, "a start state needs v1_start, v2_start and y_start");
+            if (y_start != 1 && y_start != -1) $fatal(1, "y_start must be 1 or -1");
+        end
 
-        // reset through the first phase 1
+        // reset released in the middle of the first phase 1, so that its end samples the input
         vin = offset;
-        @(negedge clk);
+        #(PERIOD / 4.0);
         rst_n = 1'b1;
+        if (from_state) begin
+            dut.v1 = v1_start;
+            dut.v2 = v2_start;
+            dut.y = y_start;
+        end
 
-        // coherent tone: cycle n samples sin(2 pi k n / N)
+        // coherent tone: cycle n samples sin(2 pi k n / N); the next sample is applied in phase 1
         for (int n = 0; n < cycles; n++) begin
-            vin = offset + amplitude * $sin(2.0 * PI * tone_bin * n / cycles);
+            y_used = dut.y;
             @(posedge clk);
             #1;
             $fwrite(bits_file, "%0d\n", bs);
-            @(negedge clk);
+            if (trace_file != 0)
+                $fwrite(trace_file, "%0d %.12e %.12e %.12e %.12e %0d\n", y_used, dut.v1_end, dut.v1,
+                        dut.v2_end, dut.v2, dut.y);
+            vin = offset + amplitude * $sin(2.0 * PI * tone_bin * (n + 1) / cycles);
         end
         $fclose(bits_file);
+        if (trace_file != 0) $fclose(trace_file);
 
         $display("v1_peak = %.4f", dut.v1_peak);
         $display("v2_peak = %.4f", dut.v2_peak);

@@ -16,14 +16,28 @@ TABLE_STEP_V = 0.05
 TABLE_POINTS = 33
 CLIP_GAIN_SHARE = 0.1
 
-# input and decision of each step cycle of bench/model_settling.sp, in its order
-STEP_CYCLES = [4, 5, 6, 7]
-STEP_INPUTS_V = [0.25, 0.25, -0.25, -0.25]
-STEP_DECISIONS = [-1, -1, 1, 1]
+# input and decision of each step cycle of bench/model_settling.sp, in its order; the input holds
+# after the last. Input, decision and a constant are orthogonal over the eight cycles, and so are
+# the next cycle's input, the decision and a constant, so that the input and reference
+# coefficients, the offset and the phase-2-end steps come apart
+STEP_CYCLES = [4, 5, 6, 7, 8, 9, 10, 11]
+STEP_INPUTS_V = [0.25, 0.25, -0.25, -0.25, -0.25, -0.25, 0.25, 0.25]
+STEP_DECISIONS = [-1, 1, -1, 1, -1, 1, 1, -1]
 SAMPLE_IN_PHASE1_S = 1.85e-6
+# the end of phase 2 is read this long before the early phase-2 line falls
+END_BEFORE_FALL_S = 5e-9
 KICK_WINDOW_S = 300e-9
 GRID_S = 0.5e-9
+# the settling figures come from the large steps only; a small step's linear settling would read
+# as a slow slew
+FIRST_STEP_MIN_V = 0.1
 SECOND_STEP_MIN_V = 0.04
+# largest condition number of a coefficient fit's design, columns scaled to unit length
+FIT_CONDITION_MAX = 10.0
+# the loop coefficients that the settling run gives the model, as its parameter keys
+COEFFICIENTS = ["a1", "r1", "offset1", "step1", "step1_y", "step1_x", "a2", "b2", "offset2", "step2", "step2_y"]
+# ideal capacitor ratios that start the charge equation before the fit gives its own
+IDEAL_RATIO = {1: 0.2, 2: 0.35}
 
 # static transfer of the first integrator
 IDEAL_A1 = 0.2
@@ -201,46 +215,103 @@ def step_response(time_s, signal, rise, fall):
     return {"step": step, "kick": kick, "slew": slew, "tau": tau, "settle": t99 - rise}
 
 
-def settling(path, vdd):
-    """Coefficients and phase-2 settling of both integrators from bench/model_settling.sp."""
+def table_input(table, v, start=TABLE_START_V, step=TABLE_STEP_V):
+    """The amplifier input that an input table gives for output v, interpolated as the model does."""
+    position = min(max((v - start) / step, 0.0), len(table) - 1.0)
+    k = min(int(position), len(table) - 2)
+    share = position - k
+    return table[k] + share * (table[k + 1] - table[k])
+
+
+def phase2_charge(v_start, v_end, table, ratio, parasitic):
+    """Charge over Ci that takes an integrator from v_start, held in phase 1, to v_end at the end of
+    phase 2, by the model's equation v' + (1 + a + cp) e(v') = v + (1 + cp) e(v) + q. Without a table
+    the amplifier is taken as ideal and q is the step itself."""
+    if table is None:
+        return v_end - v_start
+    return (v_end + (1 + ratio + parasitic) * table_input(table, v_end)
+            - v_start - (1 + parasitic) * table_input(table, v_start))
+
+
+def least_squares(rows, values, names, what):
+    """Least squares of values on the columns of rows, with the rms residual. The fit fails when the
+    columns, scaled to unit length, are near dependent or leave no residual to judge it by."""
+    design = np.array(rows, dtype=float)
+    target = np.array(values, dtype=float)
+    if design.shape[0] <= design.shape[1]:
+        raise BlockError(f"{what}: {design.shape[0]} steps for {design.shape[1]} coefficients")
+    scale = np.linalg.norm(design, axis=0)
+    condition = np.linalg.cond(design / scale) if np.all(scale > 0) else math.inf
+    if not condition < FIT_CONDITION_MAX:
+        raise BlockError(f"{what}: the steps do not separate {', '.join(names)} "
+                         f"(condition number {condition:.3g})")
+    solution = np.linalg.lstsq(design / scale, target, rcond=None)[0] / scale
+    residual = target - design @ solution
+    return dict(zip(names, (float(value) for value in solution))), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def settling(path, vdd, tables=None, parasitic=PARASITIC, cycles=STEP_CYCLES, inputs=STEP_INPUTS_V,
+             decisions=STEP_DECISIONS):
+    """Coefficients, phase-2-end steps and phase-2 settling of both integrators from
+    bench/model_settling.sp.
+
+    Over phase 2 of each step cycle, from v held in phase 1 to v at the end of phase 2:
+    v1 by a1 x - r1 Vref y + offset1, v2 by a2 v1 - b2 Vref y + offset2, with v1 as held in that
+    phase 1; both as charges through the amplifiers' input tables when tables ({1: ..., 2: ...},
+    as input_table gives them) are given, as the model applies them. From the end of phase 2 to
+    the next phase 1 v1 steps by step1 + step1_y y + step1_x x', where x' is the input of that
+    phase 1 (the input holds after the last step cycle), and v2 by step2 + step2_y y.
+    """
+    if not len(cycles) == len(inputs) == len(decisions):
+        raise BlockError("the step pattern's cycles, inputs and decisions differ in number")
     time_s, (v1p, v1n, v2p, v2n, phase, supply) = waveform.read_columns(path, 6)
     v1 = [p - n for p, n in zip(v1p, v1n)]
     v2 = [p - n for p, n in zip(v2p, v2n)]
-    held1, held2 = [], []
-    for cycle in STEP_CYCLES + [STEP_CYCLES[-1] + 1]:
-        t = cycle * PERIOD_S + SAMPLE_IN_PHASE1_S
-        held1.append(waveform.value_at(time_s, v1, t))
-        held2.append(waveform.value_at(time_s, v2, t))
-    steps1 = [b - a for a, b in zip(held1, held1[1:])]
-    steps2 = [b - a for a, b in zip(held2, held2[1:])]
+    windows = [phase2_window(time_s, phase, vdd, cycle) for cycle in cycles]
 
-    # first integrator: one capacitor samples input and reference
-    drive = [x - REFERENCE_V * y for x, y in zip(STEP_INPUTS_V, STEP_DECISIONS)]
-    a1 = sum(s * u for s, u in zip(steps1, drive)) / sum(u * u for u in drive)
+    def held(v, cycle):
+        return waveform.value_at(time_s, v, cycle * PERIOD_S + SAMPLE_IN_PHASE1_S)
 
-    # second integrator: v1 through Cs2, the decision through Cd2, least squares
-    u = held1[:-1]
-    w = [-REFERENCE_V * y for y in STEP_DECISIONS]
-    suu = sum(a * a for a in u)
-    sww = sum(b * b for b in w)
-    suw = sum(a * b for a, b in zip(u, w))
-    su = sum(s * a for s, a in zip(steps2, u))
-    sw = sum(s * b for s, b in zip(steps2, w))
-    determinant = suu * sww - suw * suw
-    if abs(determinant) < 1e-9:
-        raise BlockError("the second integrator's steps do not separate its two coefficients")
-    a2 = (su * sww - sw * suw) / determinant
-    b2 = (sw * suu - su * suw) / determinant
+    held1 = [held(v1, cycle) for cycle in cycles]
+    held2 = [held(v2, cycle) for cycle in cycles]
+    end1 = [waveform.value_at(time_s, v1, fall - END_BEFORE_FALL_S) for _, fall in windows]
+    end2 = [waveform.value_at(time_s, v2, fall - END_BEFORE_FALL_S) for _, fall in windows]
+    jump1 = [held(v1, cycle + 1) - end for cycle, end in zip(cycles, end1)]
+    jump2 = [held(v2, cycle + 1) - end for cycle, end in zip(cycles, end2)]
 
-    responses1, responses2, windows = [], [], []
-    for cycle in STEP_CYCLES:
-        rise, fall = phase2_window(time_s, phase, vdd, cycle)
-        windows.append(fall - rise)
-        responses1.append(step_response(time_s, v1, rise, fall))
-        if abs(waveform.value_at(time_s, v2, fall) - waveform.value_at(time_s, v2, rise)) >= SECOND_STEP_MIN_V:
-            responses2.append(step_response(time_s, v2, rise, fall))
-    if not responses2:
-        raise BlockError("no second-integrator step is large enough to fit")
+    following = list(inputs[1:]) + [inputs[-1]]
+    rows1 = [[x, -REFERENCE_V * y, 1.0] for x, y in zip(inputs, decisions)]
+    rows2 = [[v, -REFERENCE_V * y, 1.0] for v, y in zip(held1, decisions)]
+
+    def coefficients(table1, table2):
+        ratio = dict(IDEAL_RATIO)
+        # the ratio weighs only the amplifier's input, so a second pass with the fitted one suffices
+        for _ in range(2):
+            charge1 = [phase2_charge(h, e, table1, ratio[1], parasitic[1]) for h, e in zip(held1, end1)]
+            charge2 = [phase2_charge(h, e, table2, ratio[2], parasitic[2]) for h, e in zip(held2, end2)]
+            first, residual1 = least_squares(rows1, charge1, ("a1", "r1", "offset1"), "first integrator")
+            second, residual2 = least_squares(rows2, charge2, ("a2", "b2", "offset2"), "second integrator")
+            ratio = {1: first["a1"], 2: second["a2"] + second["b2"]}
+        return first, second, residual1, residual2
+
+    tables = tables or {}
+    first, second, residual1, residual2 = coefficients(tables.get(1), tables.get(2))
+    # the same fit on the bare steps, as a fit of the loop's own trajectory gives it
+    bare_first, bare_second, _, _ = coefficients(None, None)
+    # the sampling plates go from the reference to the next input when phase 1 starts, and their
+    # coupling to the virtual grounds moves v1 with that input
+    step1, step_residual1 = least_squares([[1.0, y, x] for y, x in zip(decisions, following)], jump1,
+                                          ("step1", "step1_y", "step1_x"), "first integrator's phase-2 end")
+    step2, step_residual2 = least_squares([[1.0, y] for y in decisions], jump2, ("step2", "step2_y"),
+                                          "second integrator's phase-2 end")
+
+    responses1, responses2 = [], []
+    for rise, fall in windows:
+        for wave, least, responses in ((v1, FIRST_STEP_MIN_V, responses1), (v2, SECOND_STEP_MIN_V, responses2)):
+            if abs(waveform.value_at(time_s, wave, fall) - waveform.value_at(time_s, wave, rise)) >= least:
+                responses.append(step_response(time_s, wave, rise, fall))
+    if not responses1 or not responses2:
+        raise BlockError("no step of one integrator is large enough to fit its settling")
 
     def slowest(responses):
         return {
@@ -250,7 +321,12 @@ def settling(path, vdd):
             "settle": max(r["settle"] for r in responses),
         }
 
-    return {"a1": a1, "a2": a2, "b2": b2, "phase2_time": min(windows),
+    return {**first, **second, **step1, **step2,
+            "bare": {"a1": bare_first["a1"], "r1": bare_first["r1"], "a2": bare_second["a2"],
+                     "b2": bare_second["b2"]},
+            "residual1": residual1, "residual2": residual2,
+            "step_residual1": step_residual1, "step_residual2": step_residual2,
+            "phase2_time": min(fall - rise for rise, fall in windows),
             "first": slowest(responses1), "second": slowest(responses2)}
 
 
@@ -313,8 +389,11 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False):
         gains[which] = points
 
     simulate(root, folder, "model_settling", header, netlist)
+    # the fit takes the amplifiers' finite gain out through the model's own charge equation, so that
+    # the model does not apply it twice; the input and reference coefficients carry it alike
+    tables = {which: input_table(points) for which, points in gains.items()}
     try:
-        steps = settling(os.path.join(folder, "settling.txt"), vdd)
+        steps = settling(os.path.join(folder, "settling.txt"), vdd, tables)
     except waveform.WaveformError as error:
         raise BlockError(f"settling: {error}") from None
 
@@ -331,21 +410,17 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False):
     offset_mv = printed(log, "offset_mv")
     hysteresis_mv = printed(log, "hysteresis_mv")
 
-    parameters = {}
-    summary = {}
+    parameters = {name: steps[name] for name in COEFFICIENTS}
+    summary = {name: steps[name] for name in COEFFICIENTS}
+    summary.update({"a2_bare": steps["bare"]["a2"], "b2_bare": steps["bare"]["b2"],
+                    "fit_residual1_uv": steps["residual1"] * 1e6, "fit_residual2_uv": steps["residual2"] * 1e6,
+                    "step_residual1_uv": steps["step_residual1"] * 1e6,
+                    "step_residual2_uv": steps["step_residual2"] * 1e6})
     for which, key in ((1, "first"), (2, "second")):
         points = gains[which]
         gain0 = gain_at(points, 0.0)
-        ratio = steps["a1"] if which == 1 else steps["a2"] + steps["b2"]
-        # the measured steps carry the static gain error, which the model's charge equation adds again
-        correction = 1 + (1 + ratio + PARASITIC[which]) / gain0
-        if which == 1:
-            parameters["a1"] = steps["a1"] * correction
-        else:
-            parameters["a2"] = steps["a2"] * correction
-            parameters["b2"] = steps["b2"] * correction
         parameters[f"parasitic{which}"] = PARASITIC[which]
-        parameters[f"error{which}"] = input_table(points)
+        parameters[f"error{which}"] = tables[which]
         parameters[f"clip{which}"] = clip_level(points)
         response = steps[key]
         parameters[f"kick{which}"] = response["kick"]
@@ -363,8 +438,7 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False):
     parameters["flicker"] = flicker
     parameters["comparator_offset"] = offset_mv * 1e-3
     parameters["comparator_hysteresis"] = hysteresis_mv * 1e-3
-    summary.update({"a1": steps["a1"], "a2": steps["a2"], "b2": steps["b2"],
-                    "phase2_ns": steps["phase2_time"] * 1e9, "thermal_uv": thermal * 1e6,
+    summary.update({"phase2_ns": steps["phase2_time"] * 1e9, "thermal_uv": thermal * 1e6,
                     "flicker_uv": flicker * 1e6, "comparator_offset_mv": offset_mv,
                     "comparator_hysteresis_mv": hysteresis_mv})
     if with_transfer:

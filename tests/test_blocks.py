@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from rufsdm import blocks, waveform
@@ -83,39 +84,144 @@ def test_step_without_kick_or_slewing():
     assert found["tau"] == pytest.approx(40e-9, rel=0.2)
 
 
-def settling_file(path, a1, a2, b2, vdd=1.2):
-    """A settling.txt whose phase-1 levels follow the given coefficients, with square phase-2 pulses."""
-    v1, v2 = [0.0], [0.0]
-    for x, y in zip(blocks.STEP_INPUTS_V, blocks.STEP_DECISIONS):
-        v2.append(v2[-1] + a2 * v1[-1] - b2 * blocks.REFERENCE_V * y)
-        v1.append(v1[-1] + a1 * (x - blocks.REFERENCE_V * y))
-    first = blocks.STEP_CYCLES[0]
+KNOWN = {"a1": 0.1994, "r1": 0.2003, "offset1": -24e-6, "step1": 12e-6, "step1_y": 45e-6, "step1_x": -64e-6,
+         "a2": 0.2488, "b2": 0.0993, "offset2": 11e-6, "step2": -1e-6, "step2_y": 13e-6}
+
+
+def settled(v, charge, table, ratio, parasitic):
+    """The end of phase 2 by the model's charge equation, solved as the model solves it."""
+    if table is None:
+        return v + charge
+    right = v + (1 + parasitic) * blocks.table_input(table, v) + charge
+    guess = right
+    for _ in range(8):
+        guess = right - (1 + ratio + parasitic) * blocks.table_input(table, guess)
+    return guess
+
+
+def loop_states(known, tables=None, inputs=blocks.STEP_INPUTS_V, decisions=blocks.STEP_DECISIONS):
+    """v1 and v2 held in phase 1 and at the end of phase 2 of every cycle, as the model has them."""
+    tables = tables or {}
+
+    def pattern(cycle):
+        k = cycle - blocks.STEP_CYCLES[0]
+        if k < 0:
+            return 0.0, 1 if cycle % 2 == 0 else -1
+        return inputs[min(k, len(inputs) - 1)], decisions[min(k, len(decisions) - 1)]
+
+    held1, held2, end1, end2 = [0.0], [0.0], [], []
+    for cycle in range(blocks.STEP_CYCLES[-1] + 1):
+        x, y = pattern(cycle)
+        v1, v2 = held1[-1], held2[-1]
+        charge1 = known["a1"] * x - known["r1"] * blocks.REFERENCE_V * y + known["offset1"]
+        charge2 = known["a2"] * v1 - known["b2"] * blocks.REFERENCE_V * y + known["offset2"]
+        end1.append(settled(v1, charge1, tables.get(1), known["a1"], blocks.PARASITIC[1]))
+        end2.append(settled(v2, charge2, tables.get(2), known["a2"] + known["b2"], blocks.PARASITIC[2]))
+        held1.append(end1[-1] + known["step1"] + known["step1_y"] * y + known["step1_x"] * pattern(cycle + 1)[0])
+        held2.append(end2[-1] + known["step2"] + known["step2_y"] * y)
+    return held1, held2, end1, end2
+
+
+def settling_file(path, known, tables=None, vdd=1.2, **pattern):
+    """A settling.txt whose levels follow the model with the given parameters: held in phase 1,
+    the end of phase 2 from 10 ns into phase 2 on, with square phase-2 pulses."""
+    held1, held2, end1, end2 = loop_states(known, tables, **pattern)
     rows = []
     steps = 400
-    for k in range((first + len(v1) + 1) * steps):
+    for k in range((len(end1) + 1) * steps):
         t = k * PERIOD / steps
         cycle = int(t / PERIOD)
         inside = t - cycle * PERIOD
-        index = min(max(cycle - first + (inside > PERIOD / 2 + 20e-9), 0), len(v1) - 1)
+        if cycle < len(end1) and inside > PERIOD / 2 + 20e-9:
+            v1, v2 = end1[cycle], end2[cycle]
+        else:
+            v1, v2 = held1[cycle], held2[cycle]
         phase = vdd if PERIOD / 2 + 10e-9 < inside < PERIOD - 10e-9 else 0.0
-        values = [v1[index] / 2, -v1[index] / 2, v2[index] / 2, -v2[index] / 2, phase, vdd]
-        rows.append(" ".join(f"{t:.9e} {value:.9e}" for value in values))
+        values = [v1 / 2, -v1 / 2, v2 / 2, -v2 / 2, phase, vdd]
+        rows.append(" ".join(f"{t:.9e} {value:.12e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_coefficients_are_recovered(tmp_path):
+def check_known(found, known):
+    for name in ("a1", "r1", "a2", "b2"):
+        assert found[name] == pytest.approx(known[name], rel=1e-6), name
+    for name in ("offset1", "step1", "step1_y", "offset2", "step2", "step2_y"):
+        assert found[name] == pytest.approx(known[name], abs=1e-9), name
+    assert found["step1_x"] == pytest.approx(known["step1_x"], abs=4e-9)
+
+
+def test_coefficients_and_steps_are_recovered(tmp_path):
     path = tmp_path / "settling.txt"
-    settling_file(path, 0.2, 0.25, 0.1)
+    settling_file(path, KNOWN)
     found = blocks.settling(str(path), 1.2)
-    assert found["a1"] == pytest.approx(0.2, rel=1e-3)
-    assert found["a2"] == pytest.approx(0.25, rel=1e-3)
-    assert found["b2"] == pytest.approx(0.1, rel=1e-3)
+    check_known(found, KNOWN)
+    assert found["residual1"] < 1e-9 and found["step_residual1"] < 1e-9
+    assert found["bare"]["a1"] == pytest.approx(KNOWN["a1"], rel=1e-6)
+
+
+def gain_table(gain):
+    points = blocks.gain_points(sweep_log([(v / 10, gain * (1 - 0.5 * (v / 10) ** 2)) for v in range(-8, 9)]))
+    return blocks.input_table(points)
+
+
+def test_coefficients_are_recovered_through_finite_gain(tmp_path):
+    # the fit takes the amplifiers' gain out through the model's own equation, for every coefficient
+    tables = {1: gain_table(300.0), 2: gain_table(200.0)}
+    path = tmp_path / "settling.txt"
+    settling_file(path, KNOWN, tables)
+    found = blocks.settling(str(path), 1.2, tables)
+    check_known(found, KNOWN)
+    # the bare steps carry the gain error, in the input and the reference coefficient alike
+    assert found["bare"]["a1"] < KNOWN["a1"] * (1 - 1e-3)
+    assert found["bare"]["r1"] < KNOWN["r1"] * (1 - 1e-3)
 
 
 def test_a_swapped_reference_shows_as_a_sign(tmp_path):
     path = tmp_path / "settling.txt"
-    settling_file(path, 0.2, 0.25, -0.1)
-    assert blocks.settling(str(path), 1.2)["b2"] == pytest.approx(-0.1, rel=1e-3)
+    settling_file(path, {**KNOWN, "b2": -0.1})
+    assert blocks.settling(str(path), 1.2)["b2"] == pytest.approx(-0.1, rel=1e-6)
+
+
+def test_input_that_moves_with_the_decision_is_refused(tmp_path):
+    # the former pattern: the input and the decision move together, so a1 and r1 cannot come apart
+    pattern = {"inputs": [0.25, 0.25, -0.25, -0.25] * 2, "decisions": [-1, -1, 1, 1] * 2}
+    path = tmp_path / "settling.txt"
+    settling_file(path, KNOWN, **pattern)
+    with pytest.raises(blocks.BlockError, match="a1, r1"):
+        blocks.settling(str(path), 1.2, **pattern)
+
+
+def test_one_decision_throughout_is_refused(tmp_path):
+    pattern = {"inputs": blocks.STEP_INPUTS_V, "decisions": [1] * 8}
+    path = tmp_path / "settling.txt"
+    settling_file(path, KNOWN, **pattern)
+    with pytest.raises(blocks.BlockError):
+        blocks.settling(str(path), 1.2, **pattern)
+
+
+def test_too_few_cycles_are_refused(tmp_path):
+    path = tmp_path / "settling.txt"
+    settling_file(path, KNOWN)
+    with pytest.raises(blocks.BlockError):
+        blocks.settling(str(path), 1.2, cycles=[4, 5, 6], inputs=[0.25, 0.25, -0.25], decisions=[-1, 1, -1])
+
+
+def test_the_step_pattern_separates_its_coefficients():
+    following = blocks.STEP_INPUTS_V[1:] + blocks.STEP_INPUTS_V[-1:]
+    for rows in ([[x, -blocks.REFERENCE_V * y, 1.0] for x, y in zip(blocks.STEP_INPUTS_V, blocks.STEP_DECISIONS)],
+                 [[1.0, y, x] for x, y in zip(following, blocks.STEP_DECISIONS)]):
+        rows = np.array(rows)
+        rows /= np.linalg.norm(rows, axis=0)
+        assert np.linalg.cond(rows) == pytest.approx(1.0)
+
+
+def test_table_input_interpolates_as_the_model_does():
+    table = gain_table(1000.0)
+    assert blocks.table_input(table, 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert blocks.table_input(table, 0.1) == pytest.approx(0.1 / 1000, rel=0.01)
+    middle = blocks.TABLE_START_V + 10.5 * blocks.TABLE_STEP_V
+    assert blocks.table_input(table, middle) == pytest.approx((table[10] + table[11]) / 2)
+    assert blocks.table_input(table, 5.0) == table[-1]
 
 
 def test_missing_or_garbled_settling_file_fails(tmp_path):

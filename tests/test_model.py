@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 
 import pytest
 
@@ -160,3 +161,51 @@ def test_maximum_stable_amplitude_reads_levels_in_order():
 def test_sweep_reaches_full_scale():
     assert max(model.SWEEP_DBFS) == 0
     assert model.LEVEL_DBFS in model.SWEEP_DBFS
+
+
+def trace_run(image, folder, parameters, cycles=40, dc_v=0.1, state=(0.02, -0.01, 1)):
+    """A run from a state with the testbench's trace: (y used, v1 end, v1 held, v2 end, v2 held, y new)."""
+    path = folder / "model.params"
+    path.write_text("".join(f"{name} 0 {value!r}\n" for name, value in parameters.items()))
+    trace = folder / "run.trace"
+    v1, v2, y = state
+    command = ["vvp", "-n", image, f"+params={path}", f"+bits={folder / 'run.bits'}", f"+cycles={cycles}",
+               f"+dc={dc_v}", f"+v1_start={v1}", f"+v2_start={v2}", f"+y_start={y}", f"+trace={trace}"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0 and "model run complete" in result.stdout, result.stdout + result.stderr
+    rows = []
+    for line in trace.read_text().splitlines():
+        fields = line.split()
+        rows.append((int(fields[0]), *(float(field) for field in fields[1:5]), int(fields[5])))
+    assert len(rows) == cycles
+    return rows
+
+
+def test_coefficients_offsets_and_steps_act_as_stated(image, tmp_path):
+    # ideal amplifiers and settling by default, so each update is the charge equation alone
+    known = {"a1": 0.199, "r1": 0.2012, "offset1": -3e-4, "step1": 2e-4, "step1_y": 7e-4, "step1_x": -6e-4,
+             "a2": 0.251, "b2": 0.0987, "offset2": 1e-4, "step2": -2e-4, "step2_y": 3e-4}
+    dc_v = 0.1
+    rows = trace_run(image, tmp_path, known, dc_v=dc_v)
+    v1, v2 = 0.02, -0.01
+    for used, v1_end, v1_held, v2_end, v2_held, new in rows:
+        assert v1_end == pytest.approx(v1 + known["a1"] * dc_v - known["r1"] * 0.5 * used + known["offset1"],
+                                       abs=1e-12)
+        assert v2_end == pytest.approx(v2 + known["a2"] * v1 - known["b2"] * 0.5 * used + known["offset2"],
+                                       abs=1e-12)
+        assert v1_held - v1_end == pytest.approx(known["step1"] + known["step1_y"] * used + known["step1_x"] * dc_v,
+                                                 abs=1e-12)
+        assert v2_held - v2_end == pytest.approx(known["step2"] + known["step2_y"] * used, abs=1e-12)
+        # the comparator decides on v2 after its step
+        assert new == (1 if v2_held > 0 else -1)
+        v1, v2 = v1_held, v2_held
+    assert {row[0] for row in rows} == {1, -1}
+
+
+def test_the_step_decides_a_close_decision(image, tmp_path):
+    # v2 ends phase 2 just below zero; a step of +1 mV for a +1 decision lifts it over
+    base = {"a1": 0.0, "r1": 0.0, "a2": 0.0, "b2": 0.0, "offset2": -5e-4}
+    plain = trace_run(image, tmp_path, base, cycles=2, dc_v=0.0, state=(0.0, 0.0, 1))
+    stepped = trace_run(image, tmp_path, {**base, "step2_y": 1e-3}, cycles=2, dc_v=0.0, state=(0.0, 0.0, 1))
+    assert plain[0][5] == -1
+    assert stepped[0][5] == 1

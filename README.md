@@ -54,8 +54,9 @@ decision of +1, which connects the P-side DAC plates to REFP and the N-side plat
 
 The real-number model (model/rufsdm_model.sv) runs once per clock cycle in Icarus. The input is
 sampled with its noise at the end of phase 1. At the end of phase 2 each integrator moves by the
-charge that its capacitors bring, through the amplifier's finite gain, then settles, and the
-comparator decides on v2 against its offset and its memory of the last decision.
+charge that its capacitors bring, through the amplifier's finite gain, then settles, steps as its
+phase-2 switches open, and the comparator decides on v2 against its offset and its memory of the
+last decision.
 
 The charge balance at each virtual ground, from the end of phase 1 to the end of phase 2, is
 
@@ -63,14 +64,21 @@ The charge balance at each virtual ground, from the end of phase 1 to the end of
 
 where e(v) is the amplifier input needed to hold an output v, a the sum of the capacitor ratios
 switched in phase 2, cp the virtual-ground capacitance over Ci, and q the charge over Ci
-(a1 (x - y Vref) for the first integrator, a2 v1 - b2 y Vref for the second). Settling in phase 2
+(a1 x - r1 y Vref + offset1 for the first integrator, a2 v1 - b2 y Vref + offset2 for the second).
+From the end of phase 2 to the next phase 1, v1 steps by step1 + step1_y y + step1_x x and v2 by
+step2 + step2_y y, with y the decision used in that phase 2 (design note
+first-integrator-phase2-step.rst); the model keeps v1 and v2 at the end of phase 2 as v1_end and
+v2_end. STROBE rises with PHI1, about 40 ns after PHI2E has fallen, so the comparator decides on v2
+after its step. Settling in phase 2
 starts with a kick of the output against the step, slews to within slew x tau of its target and
 ends on a single pole. The output is then clipped. Thermal noise is white at the input, and flicker
 noise is the sum of 18 one-pole sections, three a decade from 0.05 Hz, weighted to a 1/f density.
 
 | Parameter | Meaning | Block run (model bench and modulator bench) |
 |---|---|---|
-| a1, a2, b2 | capacitor ratios Cs1/Ci1, Cs2/Ci2, Cd2/Ci2 | bench/model_settling.sp, steps of both integrators over four cycles, least squares, less the static gain error |
+| a1, r1, a2, b2 | input and reference coefficients of the first integrator (Cs1/Ci1 and the plates' coupling to the virtual grounds), Cs2/Ci2, Cd2/Ci2 | bench/model_settling.sp, eight cycles in which input and decision move apart; least squares on the change over phase 2, taken as charge through the amplifier tables of the model's own equation |
+| offset1, offset2 | charge over Ci that phase 2 adds beside the coefficients | the same fits |
+| step1, step1_y, step1_x, step2, step2_y | step of each output from the end of phase 2 to the next phase 1: constant, per decision, and for v1 per volt of input | the same run, least squares on the decision and the next cycle's input |
 | error1, error2 | input needed for each output, -0.8 to 0.8 V | bench/model_gain1.sp and model_gain2.sp, gain of each amplifier as loaded in phase 2 against held output, integrated |
 | clip1, clip2 | output where the gain has fallen to a tenth | the same sweeps |
 | kick, slew, tau (each integrator) | phase-2 settling | bench/model_settling.sp, the largest steps, worst of each |
