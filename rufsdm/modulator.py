@@ -258,7 +258,7 @@ def main(argv=None):
                             f"power{suffix}_uw": found["power_uw"], f"runtime{suffix}_s": found["runtime_s"],
                             f"timepoints{suffix}": found["timepoints"], f"iterations{suffix}": found["iterations"]})
             figures.update({f"cm_{name}{suffix}_mv": error * 1e3 for name, error in found["errors"].items()})
-            state = state_figures(image, folder, parameters, level, found["trajectory"], summary["b2"])
+            state = state_figures(image, folder, parameters, level, found["trajectory"], summary["b2_bare"])
             figures.update({f"{name}{suffix}": value for name, value in state.items()})
     except (KeyError, OSError, ValueError, RunError, waveform.WaveformError, netlist.NetlistError, blocks.BlockError,
             model.ModelError) as error:

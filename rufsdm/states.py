@@ -102,7 +102,8 @@ def compare(reference, run_model, parameters, start=START_CYCLE, max_segments=MA
             if now == last or decided == reference.decisions[now]:
                 continue
             differing += 1
-            flip_max = max(flip_max, flip_error(reference.v2_end[now - 1], used, reference.decisions[now],
+            # the comparator strobes as phase 1 starts, after v2's phase-2 step, as the model decides
+            flip_max = max(flip_max, flip_error(reference.v2_held[now - 1], used, reference.decisions[now],
                                                 parameters))
             break
         else:
