@@ -4,16 +4,18 @@ both integrators through large steps, with clock generator, bias and comparator
 vdd vdd 0 {vdd}
 
 * input steps, 0.6 V common mode, 1 kohm per side
-* Cycles 0 to 3 hold the input at zero while the decisions alternate. Over cycles 4 to 11 the input
-* is +0.25, +0.25, -0.25, -0.25, -0.25, -0.25, +0.25, +0.25 V (and stays at +0.25 V) and the decision
-* -1, +1, -1, +1, -1, +1, +1, -1. Input, decision and a constant are orthogonal over the eight
-* cycles, and so are the next cycle's input, the decision and a constant, so that the fit separates
-* the input and reference coefficients, the offset and the steps at the end of phase 2. v1 moves
-* through 0.15, 0.10, 0.15, 0, 0.05, -0.10, -0.15 and 0 V (four steps of 0.15 V for the settling
-* figures, four of 0.05 V), v2 within 0.1 V of zero. The input changes in phase 2, while its gates
-* are off.
-vinp sp 0 pwl(0 0.6 14.1u 0.6 14.11u 0.725 21.9u 0.725 21.91u 0.475 37.5u 0.475 37.51u 0.725)
-vinn sn 0 pwl(0 0.6 14.1u 0.6 14.11u 0.475 21.9u 0.475 21.91u 0.725 37.5u 0.725 37.51u 0.475)
+* Cycles 0 to 19 hold the input at zero while the decisions alternate, so that the amplifiers' input
+* common mode, which leaves VCMI when the start-up hold lets go and returns by about a seventh a
+* cycle, is back within a few millivolts of where the modulator holds it. Over cycles 20 to 27 the
+* input is +0.25, +0.25, -0.25, -0.25, -0.25, -0.25, +0.25, +0.25 V (and stays at +0.25 V) and
+* the decision -1, +1, -1, +1, -1, +1, +1, -1. Input, decision and a constant are orthogonal over
+* the eight cycles, and so are the next cycle's input, the decision and a constant, so that the fit
+* separates the input and reference coefficients, the offset and the steps at the end of phase 2.
+* v1 moves through 0.15, 0.10, 0.15, 0, 0.05, -0.10, -0.15 and 0 V (four steps of 0.15 V for the
+* settling figures, four of 0.05 V), v2 within 0.1 V of zero. The input changes in phase 2, while
+* its gates are off.
+vinp sp 0 pwl(0 0.6 76.6u 0.6 76.61u 0.725 84.4u 0.725 84.41u 0.475 100u 0.475 100.01u 0.725)
+vinn sn 0 pwl(0 0.6 76.6u 0.6 76.61u 0.475 84.4u 0.475 84.41u 0.725 100u 0.725 100.01u 0.475)
 rinp sp inp 1k noisy=0
 rinn sn inn 1k noisy=0
 
@@ -25,13 +27,18 @@ rrefn rn refn 100 noisy=0
 crefp refp 0 20p
 crefn refn 0 20p
 
-* clock, high in phase 1; decisions +1 -1 +1 -1, then -1 +1 -1 +1 -1 +1 +1 -1, each 20 ns after the
-* rising edge that starts the cycle
+* clock, high in phase 1; decisions +1 and -1 in turn over cycles 0 to 19, then -1 +1 -1 +1 -1 +1 +1 -1,
+* each 20 ns after the rising edge that starts the cycle
 vclk ck 0 pulse(0 {vdd} 0 2n 2n 1.951125u 3.90625u)
 rclk ck clk 1k noisy=0
-vbs bss 0 pwl(0 {vdd} 3.92625u {vdd} 3.92825u 0 7.83250u 0 7.83450u {vdd} 11.73875u {vdd} 11.74075u 0
-+ 19.55125u 0 19.55325u {vdd} 23.45750u {vdd} 23.45950u 0 27.36375u 0 27.36575u {vdd}
-+ 31.27000u {vdd} 31.27200u 0 35.17625u 0 35.17825u {vdd} 42.98875u {vdd} 42.99075u 0)
+vbs bss 0 pwl(0 {vdd} 3.92625u {vdd} 3.92825u 0 7.83250u 0 7.83450u {vdd} 11.73875u {vdd} 11.74075u
++ 0 15.64500u 0 15.64700u {vdd} 19.55125u {vdd} 19.55325u 0 23.45750u 0 23.45950u {vdd} 27.36375u
++ {vdd} 27.36575u 0 31.27000u 0 31.27200u {vdd} 35.17625u {vdd} 35.17825u 0 39.08250u 0 39.08450u
++ {vdd} 42.98875u {vdd} 42.99075u 0 46.89500u 0 46.89700u {vdd} 50.80125u {vdd} 50.80325u 0
++ 54.70750u 0 54.70950u {vdd} 58.61375u {vdd} 58.61575u 0 62.52000u 0 62.52200u {vdd} 66.42625u
++ {vdd} 66.42825u 0 70.33250u 0 70.33450u {vdd} 74.23875u {vdd} 74.24075u 0 82.05125u 0 82.05325u
++ {vdd} 85.95750u {vdd} 85.95950u 0 89.86375u 0 89.86575u {vdd} 93.77000u {vdd} 93.77200u 0
++ 97.67625u 0 97.67825u {vdd} 105.48875u {vdd} 105.49075u 0)
 rbs bss bs 1k noisy=0
 
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
@@ -72,8 +79,8 @@ bhold8 vg2n 0 i=v(hold)*(v(vg2n)-v(vcmi))*0.1
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(phi2e) v(vdd)
-* twelve cycles and the thirteenth phase 1; the step control resolves the slewing
-tran 5n 48.83u 0 5n uic
+* 28 cycles and the next phase 1; the step control resolves the slewing
+tran 5n 111.33u 0 5n uic
 wrdata settling.txt v(v1p) v(v1n) v(v2p) v(v2n) v(phi2e) v(vdd)
 .endc
 .end

@@ -22,7 +22,7 @@ BLOCK_WORKERS = 3
 # after the last. Input, decision and a constant are orthogonal over the eight cycles, and so are
 # the next cycle's input, the decision and a constant, so that the input and reference
 # coefficients, the offset and the phase-2-end steps come apart
-STEP_CYCLES = [4, 5, 6, 7, 8, 9, 10, 11]
+STEP_CYCLES = [20, 21, 22, 23, 24, 25, 26, 27]
 STEP_INPUTS_V = [0.25, 0.25, -0.25, -0.25, -0.25, -0.25, 0.25, 0.25]
 STEP_DECISIONS = [-1, 1, -1, 1, -1, 1, 1, -1]
 SAMPLE_IN_PHASE1_S = 1.85e-6
@@ -289,8 +289,8 @@ def settling(path, vdd, tables=None, parasitic=PARASITIC, cycles=STEP_CYCLES, in
 
     def coefficients(table1, table2):
         ratio = dict(IDEAL_RATIO)
-        # the ratio weighs only the amplifier's input, so a second pass with the fitted one suffices
-        for _ in range(2):
+        # the ratio weighs only the amplifier's input, so a few passes with the fitted one suffice
+        for _ in range(3):
             charge1 = [phase2_charge(h, e, table1, ratio[1], parasitic[1]) for h, e in zip(held1, end1)]
             charge2 = [phase2_charge(h, e, table2, ratio[2], parasitic[2]) for h, e in zip(held2, end2)]
             first, residual1 = least_squares(rows1, charge1, ("a1", "r1", "offset1"), "first integrator")

@@ -255,9 +255,9 @@ def main(argv=None):
             predicted = model.mean_at_dc(root, folder, parameters, level, image)
             figures.update({f"mean{suffix}": found["mean"], f"model_mean{suffix}": predicted,
                             f"mean_error{suffix}": abs(predicted - found["mean"]),
-                            f"power{suffix}_uw": found["power_uw"], f"runtime{suffix}_s": found["runtime_s"],
+                            f"power_uw{suffix}": found["power_uw"], f"runtime_s{suffix}": found["runtime_s"],
                             f"timepoints{suffix}": found["timepoints"], f"iterations{suffix}": found["iterations"]})
-            figures.update({f"cm_{name}{suffix}_mv": error * 1e3 for name, error in found["errors"].items()})
+            figures.update({f"cm_{name}_mv{suffix}": error * 1e3 for name, error in found["errors"].items()})
             state = state_figures(image, folder, parameters, level, found["trajectory"], summary["b2_bare"])
             figures.update({f"{name}{suffix}": value for name, value in state.items()})
     except (KeyError, OSError, ValueError, RunError, waveform.WaveformError, netlist.NetlistError, blocks.BlockError,

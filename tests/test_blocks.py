@@ -94,7 +94,7 @@ def settled(v, charge, table, ratio, parasitic):
         return v + charge
     right = v + (1 + parasitic) * blocks.table_input(table, v) + charge
     guess = right
-    for _ in range(8):
+    for _ in range(30):
         guess = right - (1 + ratio + parasitic) * blocks.table_input(table, guess)
     return guess
 

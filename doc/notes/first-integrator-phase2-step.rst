@@ -10,11 +10,12 @@ the steps of bench/model_settling.sp moved the input and the decision together.
 The settling run and its fit
 ----------------------------
 
-bench/model_settling.sp runs twelve cycles. Over cycles 4 to 11 the input is +0.25, +0.25, -0.25,
+bench/model_settling.sp runs 28 cycles. Over cycles 20 to 27 the input is +0.25, +0.25, -0.25,
 -0.25, -0.25, -0.25, +0.25 and +0.25 V (and stays at +0.25 V), and the decision forced through the
-``bs`` source is -1, +1, -1, +1, -1, +1, +1 and -1. Input, decision and a constant are orthogonal
+``bs`` source is -1, +1, -1, +1, -1, +1, +1 and -1. The first 20 cycles let the amplifiers' input
+common mode settle (design note: common mode of the settling bench). Input, decision and a constant are orthogonal
 over the eight cycles, and so are the next cycle's input, the decision and a constant. v1 stays
-within 0.15 V and v2 within 0.1 V of zero. The run takes about 110 s at tt on one thread.
+within 0.15 V and v2 within 0.1 V of zero. The run takes about 240 s at tt on one thread.
 
 ``rufsdm.blocks.settling`` reads v1 and v2 held in phase 1 (1.85 us into the cycle) and at the end
 of phase 2 (5 ns before PHI2E falls), and fits by least squares:
@@ -34,7 +35,8 @@ a v/A term that the model adds through its tables is not counted twice. The form
 1 + (1 + a + cp)/A on a1, a2 and b2 alone, is gone. The summary also prints a2_bare and b2_bare,
 fitted on the bare steps as a fit of the loop's own trajectory gives them.
 
-At tt, on the extracted switchcap1 and ota:
+At tt, on the extracted switchcap1 and ota, with the step cycles at 4 to 11 as the bench first had
+them (the diagnostic runs below used the same bench):
 
 ================= ================ ================= ================
 First integrator  Value            Second integrator Value
@@ -47,6 +49,10 @@ step1_y           43.7 uV          step2_y           13.0 uV
 step1_x           -63.8 uV/V
 rms residual      0.7 and 0.8 uV   rms residual      2.2 and 1.7 uV
 ================= ================ ================= ================
+
+With the step cycles at 20 to 27 the same corner gives a1 0.199619, r1 0.199618, offset1
+-25.5 uV, step1 25.3 uV, step1_y 45.3 uV, step1_x -66.2 uV/V, a2 0.248798, b2 0.099333, offset2
+3.1 uV, step2 -0.8 uV and step2_y 16.9 uV, with step residuals of 0.06 uV rms.
 
 a1 and r1 agree within 2e-6. The input and the reference share Cs1 and the same couplings, so what
 the single a1 missed was the step, not a difference of coefficients. Without the x' term the step
