@@ -79,8 +79,9 @@ bhold8 vg2n 0 i=v(hold)*(v(vg2n)-v(vcmi))*0.1
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(phi2e) v(vdd)
-* 28 cycles and the next phase 1; the step control resolves the slewing
-tran 5n 111.33u 0 5n uic
+* 28 cycles and the next phase 1. A step limit of 40 ns gave the same coefficients, steps and
+* settling figures as 5 ns at tt (design note: common mode of the settling bench), in 40 % fewer points.
+tran 5n 111.33u 0 40n uic
 wrdata settling.txt v(v1p) v(v1n) v(v2p) v(v2n) v(phi2e) v(vdd)
 .endc
 .end

@@ -8,7 +8,10 @@ which were checked on the circuit or entered as rules for the parts not yet buil
 the first transistor-level circuit, its CI run and its modulator waveforms added R11 to R13. A
 reading of the model, the decimator and the drawn core, with a CI run of commit 976e33b on
 another machine of the same kind, added R14 to R19; R18 and the drawn part of R19 wait for the
-chopped first stage, which redraws the first integrator, and stand on signoff/pending.
+chopped first stage, which redraws the first integrator, and stand on signoff/pending. R20 to R24
+come from a reading of the chopped first stage's plan and are taken up with that stage. A reading
+of the faster modulator deck and the model's static transfer, with a clean-clone CI run of commit
+3b71f5e and four transistor runs at inputs that the project had not used, added R25 to R32.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +205,85 @@ chopped first stage, which redraws the first integrator, and stand on signoff/pe
        drawn integrator1 comes with the chopped first stage.
      - int1_loop and noise with the estimate (CI run of commit 0bc6dac: phase margin 72.1 to
        75.6 degrees, thermal noise 14.7 to 17.1 uV); the drawn cell is open on signoff/pending
+   * - R25
+     - `.ci/run` took 3225 s on a clean clone: the -0.35 V transistor run was queued last by its
+       row and ran alone at the end, the model bench ran its block runs one after another, and
+       the model fault reran that bench two corners at a time.
+     - serious
+     - The modulator bench starts its -0.35 V run at tt beside the +0.2 V run, each ngspice on
+       one thread in a folder of its own, with the block runs beside them; the second bench is
+       gone. The block runs of both benches go three at a time. Each run prints ngspice's
+       transient timepoints and iterations beside its seconds.
+     - the whole `.ci/run` (README, run time)
+   * - R26
+     - The mean over 180 cycles is set by the input-to-reference charge ratio and by where v1
+       ends, so wrong loop coefficients, comparator offset or hysteresis left the agreement rows
+       unchanged.
+     - serious
+     - The modulator bench starts the model without noise from the transistor run's state at the
+       end of cycle 20 and compares v1 and v2 at every phase end up to each differing decision,
+       where it starts again from the transistor state. The rows states_v1 (250 uV), states_v2
+       (5 mV) and states_flip (1 mV) at every corner have bars set from the model's stated
+       accuracy before the first run, with the reasoning beside them.
+     - rows states_v1, states_v2 and states_flip; tests/test_states.py, where on 2000-cycle
+       trajectories of the model a2 10 % high (v2 30.3 mV) or low (31.6 mV) and a 5 mV
+       comparator offset (4.68 mV at a differing decision) fail and the unchanged model passes
+   * - R27
+     - The fitted c2 and c3 stood at a few standard errors or less, so the harmonics printed were
+       extrapolated noise, and the README and datasheet said that the model holds the reference
+       charge's dependence on the signal and the switch resistance, which the bench cancels.
+     - moderate
+     - The transfer fit gives standard errors of c2 and c3; a harmonic is printed as a value only
+       where its coefficient stands at more than three standard errors, and otherwise as the bound
+       that the coefficient plus three standard errors sets (transfer_hd2_resolved,
+       transfer_hd3_resolved). The claims were removed.
+     - tests of the fit's bounds in tests/test_blocks.py; model bench at every corner; datasheet
+   * - R28
+     - The maximum stable amplitude was the level where SNDR falls 3 dB below its best, from one
+       seed and one record.
+     - moderate
+     - It is called the overload level. The stability limit is the highest level from -6 to
+       0 dBFS, in 0.5 dB steps, up to which all nine runs of 2^17 cycles (seeds 7, 11 and 13,
+       tones near 50, 250 and 900 Hz) have no clips and both swings within their clipping
+       levels. `make model` prints both.
+     - tests/test_sweep.py; `make model` at tt (README, model)
+   * - R29
+     - The finger merge averaged as and ad over fingers, although the kit computes a finger's
+       junctions from w when they are zero; it missed an upper-case M= and a continuation after
+       a comment line.
+     - serious before the redraw
+     - Fingers merge only with the same pattern of zero or absent junction sizes; keys are read
+       without regard to case or spaces around '='; continuation lines join their device line
+       across comment and blank lines, and a continuation with nothing to continue fails.
+     - tests/test_netlist.py, one for each case
+   * - R30
+     - The faster deck was compared with the tight deck only at tt and +0.2 V, with the merge and
+       the charge floor changed together.
+     - moderate
+     - Comparisons at tt and -0.35 V and with the merge alone, beside the review's ss_hot and
+       ff_hot runs; `make deck-compare` takes LEVEL and MERGE_ALONE.
+     - design note on the run time of the modulator deck: no differing decision in any of the
+       four, v1 within 86.3 uV
+   * - R31
+     - The model's window for the agreement rows was one cycle later than the transistors'.
+     - serious
+     - rufsdm/window.py defines the window, cycles 21 to 200 of the transistor run, once for both
+       time lines: the model's entry k is the decision used in its update k + 2, so its window is
+       entries 19 to 198. The model's testbench releases reset in the middle of the first phase 1,
+       so that the first phase 1 samples the input.
+     - tests/test_window.py, which fails for a shift of one cycle; tests/test_states.py checks the
+       model's entry k against the decision used in update k + 2
+   * - R32
+     - The circuit steps v1 when phase 2 ends by an amount that depends on the decision, which the
+       model lacked, and its single a1 absorbed only part of it; the fitted b2 lay 0.03 to 0.05 %
+       above the loop's.
+     - moderate
+     - The model has separate input and reference coefficients, offsets, and the steps of v1 and
+       v2 at the end of phase 2 (constant, per decision, and for v1 per volt of input), fitted from
+       a settling bench in which input and decision move apart. The step comes mostly from the
+       drawn Cs1 bottom-plate wires' coupling to the virtual grounds, then from PHI2E's unequal
+       coupling and the phase-2 switches' injection. The bench takes its steps after the
+       amplifiers' input common mode has settled, which a first cut did not. The modulator bench
+       prints the block fit's b2 against the b2 that the transistor run's own steps show.
+     - rows states_v1, states_v2 and states_flip; loop_b2_error; design notes on the first
+       integrator's step at the end of phase 2 and on the common mode of the settling bench

@@ -27,7 +27,6 @@ CORNER_TEXT = {
 SOURCE = {
     "model": "model",
     "modulator": "transistors, extracted core",
-    "modulator_negative": "transistors, extracted core",
     "ota_ac": "extracted",
     "int1_loop": "extracted",
     "int2_loop": "schematic, extracted first integrator as load",

@@ -38,3 +38,12 @@ differed because v2 differed, with the transistors' v2 on the side of the model'
 their decision implies (states_flip 0 mV). The block fit's b2
 on the bare steps lies 0.009 % above the loop's own (0.0991988 against 0.0991902), against 0.016 %
 with the former bench.
+
+Step limit
+----------
+
+The 20 added cycles made the bench about twice as long. Its deck at tt with a step limit of 40 ns
+in place of 5 ns, both on the header and cells of the tt modulator run, gave a1, r1, a2 and b2
+within 3e-6, the offsets and steps within 0.06 uV, and kick, slew, tau and settling time within
+0.05 % (11,539 points against 18,877 with the former 12-cycle pattern). The bench now runs with
+the 40 ns limit, in 170 s at tt on a machine shared with other runs.

@@ -358,7 +358,7 @@ minutes of the model bench.
     make layout     # draws ota and switchcap1, measures two kit rules, runs signoff/core.toml
     make check      # the Python tests, make layout, then signoff run signoff/rufsdm.toml
     make model      # block runs and the model at tt, then the level sweep, overload level and stability limit
-    make deck-compare  # the modulator bench's deck against its reference deck at tt, 200 cycles (not in CI)
+    make deck-compare  # the modulator bench's deck against its reference at tt, 200 cycles; LEVEL=-0.35, MERGE_ALONE=1 (not in CI)
     make decim      # the decimator testbench and reset test in Icarus, then its OpenROAD flow
     make datasheet  # doc/datasheet.md and its curves from the last sign-off and model runs
     make crossings  # the block benches at six crossings outside the locked corners (not in CI)
