@@ -67,5 +67,9 @@ decim:
 datasheet:
 	python3 -m rufsdm.datasheet
 
-check: test layout
-	signoff run $(CONFIG)
+# the python tests run beside the sign-off, which takes far longer, and their log follows its verdict
+check: layout
+	@status=0; $(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$tests || { status=1; echo "make test failed"; }; \
+	cat build/test.log; exit $$status

@@ -34,6 +34,7 @@ GRID_S = 0.5e-9
 # as a slow slew
 FIRST_STEP_MIN_V = 0.1
 SECOND_STEP_MIN_V = 0.04
+SMALLEST_STEP_V = 0.005
 # largest condition number of a coefficient fit's design, columns scaled to unit length
 FIT_CONDITION_MAX = 10.0
 # the loop coefficients that the settling run gives the model, as its parameter keys
@@ -309,13 +310,18 @@ def settling(path, vdd, tables=None, parasitic=PARASITIC, cycles=STEP_CYCLES, in
     step2, step_residual2 = least_squares([[1.0, y] for y in decisions], jump2, ("step2", "step2_y"),
                                           "second integrator's phase-2 end")
 
-    responses1, responses2 = [], []
-    for rise, fall in windows:
-        for wave, least, responses in ((v1, FIRST_STEP_MIN_V, responses1), (v2, SECOND_STEP_MIN_V, responses2)):
-            if abs(waveform.value_at(time_s, wave, fall) - waveform.value_at(time_s, wave, rise)) >= least:
-                responses.append(step_response(time_s, wave, rise, fall))
-    if not responses1 or not responses2:
-        raise BlockError("no step of one integrator is large enough to fit its settling")
+    def responses(wave, least):
+        sizes = [abs(waveform.value_at(time_s, wave, fall) - waveform.value_at(time_s, wave, rise))
+                 for rise, fall in windows]
+        # a circuit whose steps all fall short, such as one without its second feedback, is still
+        # described by its largest step, so that its loop can be judged
+        chosen = [k for k, size in enumerate(sizes) if size >= least] or [sizes.index(max(sizes))]
+        if sizes[chosen[0]] < SMALLEST_STEP_V:
+            raise BlockError("no step of one integrator is large enough to fit its settling")
+        return [step_response(time_s, wave, *windows[k]) for k in chosen]
+
+    responses1 = responses(v1, FIRST_STEP_MIN_V)
+    responses2 = responses(v2, SECOND_STEP_MIN_V)
 
     def slowest(responses):
         return {
@@ -331,7 +337,8 @@ def settling(path, vdd, tables=None, parasitic=PARASITIC, cycles=STEP_CYCLES, in
             "residual1": residual1, "residual2": residual2,
             "step_residual1": step_residual1, "step_residual2": step_residual2,
             "phase2_time": min(fall - rise for rise, fall in windows),
-            "first": slowest(responses1), "second": slowest(responses2)}
+            "first": {**slowest(responses1), "steps": len(responses1)},
+            "second": {**slowest(responses2), "steps": len(responses2)}}
 
 
 # static transfer of the first integrator
@@ -393,7 +400,7 @@ def harmonic_figure(coefficient, error, power):
 
 # all block runs of one corner
 
-def measure(root, folder, header, netlist, vdd, with_transfer=False):
+def measure(root, folder, header, netlist, vdd, with_transfer=False, workers=BLOCK_WORKERS):
     """Run the block benches in folder and return the model's parameters and a summary.
 
     The static transfer is measured only when asked for (the model bench). The modulator bench's
@@ -404,7 +411,7 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False):
     names = ["model_gain1", "model_gain2", "model_settling", "noise", "comparator_offset"]
     if with_transfer:
         names.insert(0, "int1_transfer")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {name: pool.submit(simulate, root, folder, name, header, netlist) for name in names}
         logs = {name: job.result() for name, job in jobs.items()}
 
@@ -452,6 +459,7 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False):
         summary[f"slew{which}_v_per_us"] = response["slew"] * 1e-6
         summary[f"tau{which}_ns"] = response["tau"] * 1e9
         summary[f"settle{which}_ns"] = response["settle"] * 1e9
+        summary[f"settle{which}_steps"] = response["steps"]
     parameters["phase2_time"] = steps["phase2_time"]
     parameters["thermal"] = thermal
     parameters["flicker"] = flicker
@@ -480,9 +488,9 @@ def signoff_environment():
             float(os.environ["SIGNOFF_VDD"]))
 
 
-def parameter_file(root, folder, header, netlist, vdd, with_transfer=False):
+def parameter_file(root, folder, header, netlist, vdd, with_transfer=False, workers=BLOCK_WORKERS):
     """Block runs in folder, and the model's parameter file that they give."""
-    parameters, summary = measure(root, folder, header, netlist, vdd, with_transfer)
+    parameters, summary = measure(root, folder, header, netlist, vdd, with_transfer, workers)
     path = os.path.join(folder, "model.params")
     write_parameters(path, parameters)
     return path, summary

@@ -8,7 +8,8 @@ import subprocess
 import sys
 import time
 
-THREADS = 2
+# the flow comes last in the sign-off's queue, where most cores stand idle
+THREADS = 4
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sinc3"
 LIBERTY = {

@@ -242,10 +242,11 @@ def main(argv=None):
             levels["_negative"] = args.negative_level
 
         # every transistor run starts at once, one ngspice thread each, beside the block runs
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels) + 1) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels)) as pool:
             jobs = {suffix: pool.submit(run, root, os.path.join(folder, f"level{level:+.3g}"), header, cells, vdd, level)
                     for suffix, level in levels.items()}
-            parameters, summary = blocks.parameter_file(root, folder, header, cells, vdd)
+            # one block run at a time, since they end long before the transistor runs
+            parameters, summary = blocks.parameter_file(root, folder, header, cells, vdd, workers=1)
             image = model.compile_model(root, folder)
             results = {suffix: job.result() for suffix, job in jobs.items()}
 

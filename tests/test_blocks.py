@@ -316,3 +316,20 @@ def test_transfer_fit_refuses_an_ill_conditioned_sweep():
 def test_garbled_transfer_point_fails():
     with pytest.raises(blocks.BlockError):
         blocks.transfer_points("transfer_point = 0.1 x\n")
+
+
+def test_missing_second_feedback_still_gives_settling_figures(tmp_path):
+    # without Cd2 the second integrator's steps stay under the threshold, and its largest one is used
+    path = tmp_path / "settling.txt"
+    settling_file(path, {**KNOWN, "b2": 0.0})
+    found = blocks.settling(str(path), 1.2)
+    assert found["b2"] == pytest.approx(0.0, abs=1e-6)
+    assert found["second"]["steps"] == 1
+    assert found["first"]["steps"] >= 1
+
+
+def test_no_step_at_all_fails(tmp_path):
+    path = tmp_path / "settling.txt"
+    settling_file(path, {**KNOWN, "a2": 0.0, "b2": 0.0, "offset2": 0.0, "step2": 0.0, "step2_y": 0.0})
+    with pytest.raises(blocks.BlockError):
+        blocks.settling(str(path), 1.2)

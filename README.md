@@ -242,18 +242,16 @@ ideal parameters), and it moved by 1.1 dB or less at each corner against the run
 744554d, which had no transfer. The model tests show that a transfer with c3 = 0.064 /V^2 or
 c2 = 0.008 /V takes the SFDR to 60 dB, so a distorting input path would show in the row.
 
-`make model` at tt on commit 0bc6dac swept the level from -100 to 0 dBFS (2^17 cycles a level).
-SNDR peaks at 80.2 dB at -3.5 dBFS and falls to 77.8 dB at -2 dBFS, 71.9 dB at -1 dBFS and
-48.0 dB at 0 dBFS, where the second integrator reaches its clipping level (9017 clips; the first
-swings to 0.476 V of its 0.845 V). The overload level is -2 dBFS, so the dynamic range against it
-is 83.4 dB at tt, against 85.4 dB against full scale.
-
-The stability runs (`python3 -m rufsdm.sweep` on the tt parameters of the model bench, on 37d1278
-with the sweep of review R28, whose level sweep gave the figures above to the hundredth) found all
-nine runs bounded at every level from -6 to -0.5 dBFS, so the stability limit is -0.5 dBFS. At
--0.5 dBFS the largest swings were 0.434 V of 0.845 V and 0.450 V of 0.844 V and the SNDR 65.6 to
-81.3 dB; at 0 dBFS no run was bounded, the second integrator reached its clipping level in each
-and the nine runs clipped 62294 times.
+`make model` at tt on commit c3313ea (1283 s on a machine shared with other runs, 975 s of it the
+sweep) swept the level from -100 to 0 dBFS (2^17 cycles a level). SNDR peaks at 80.7 dB at
+-4 dBFS and falls to 78.2 dB at -2 dBFS, 71.9 dB at -1 dBFS and 48.1 dB at 0 dBFS, where the
+second integrator reaches its clipping level (8813 clips; the first swings to 0.461 V of its
+0.845 V). The overload level is -2 dBFS, so the dynamic range against it is 83.6 dB at tt, against
+85.6 dB against full scale. In the same run all nine stability runs were bounded at every level
+from -6 to -0.5 dBFS, so the stability limit is -0.5 dBFS. At -0.5 dBFS the largest swings were
+0.422 V of 0.845 V and 0.456 V of 0.844 V and the SNDR 65.5 to 81.5 dB. At 0 dBFS no run was
+bounded, the second integrator reached its clipping level in each, and the nine runs clipped 62358
+times.
 
 ### Decimator
 
@@ -356,7 +354,7 @@ minutes of the model bench.
 
     make sim        # every bench at tt; CORNER=ss VDD=1.08 TEMP=85 picks a corner and overrides it
     make layout     # draws ota and switchcap1, measures two kit rules, runs signoff/core.toml
-    make check      # the Python tests, make layout, then signoff run signoff/rufsdm.toml
+    make check      # make layout, then the Python tests beside signoff run signoff/rufsdm.toml
     make model      # block runs and the model at tt, then the level sweep, overload level and stability limit
     make deck-compare  # the modulator bench's deck against its reference at tt, 200 cycles; LEVEL=-0.35, MERGE_ALONE=1 (not in CI)
     make decim      # the decimator testbench and reset test in Icarus, then its OpenROAD flow
