@@ -211,10 +211,13 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
        the model fault reran that bench two corners at a time.
      - serious
      - The modulator bench starts its -0.35 V run at tt beside the +0.2 V run, each ngspice on
-       one thread in a folder of its own, with the block runs beside them; the second bench is
-       gone. The block runs of both benches go three at a time. Each run prints ngspice's
-       transient timepoints and iterations beside its seconds.
-     - the whole `.ci/run` (README, run time)
+       one thread in a folder of its own, with its block runs one at a time beside them; the
+       second bench is gone. The model bench runs its block runs three at a time, and the Python
+       tests run beside the rows. Each run prints ngspice's transient timepoints and iterations
+       beside its seconds.
+     - the whole `.ci/run` on a clean clone of commit ac00f0c: 2095 s (rows 1465 s, faults 574 s)
+       against the aim of 1800 s, so the case stays open on signoff/pending (ci_time); the rows
+       are bound by the cores, with a load average of 11 to 15
    * - R26
      - The mean over 180 cycles is set by the input-to-reference charge ratio and by where v1
        ends, so wrong loop coefficients, comparator offset or hysteresis left the agreement rows
@@ -225,7 +228,9 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
        where it starts again from the transistor state. The rows states_v1 (250 uV), states_v2
        (5 mV) and states_flip (1 mV) at every corner have bars set from the model's stated
        accuracy before the first run, with the reasoning beside them.
-     - rows states_v1, states_v2 and states_flip; tests/test_states.py, where on 2000-cycle
+     - rows states_v1, states_v2 and states_flip (CI run of commit ac00f0c: v1 within 31.6 to
+       175.7 uV, v2 within 0.98 to 2.80 mV, the transistors' v2 at most 0.07 mV beyond the
+       model's threshold); tests/test_states.py, where on 2000-cycle
        trajectories of the model a2 10 % high (v2 30.3 mV) or low (31.6 mV) and a 5 mV
        comparator offset (4.68 mV at a differing decision) fail and the unchanged model passes
    * - R27
@@ -285,5 +290,6 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
        coupling and the phase-2 switches' injection. The bench takes its steps after the
        amplifiers' input common mode has settled, which a first cut did not. The modulator bench
        prints the block fit's b2 against the b2 that the transistor run's own steps show.
-     - rows states_v1, states_v2 and states_flip; loop_b2_error; design notes on the first
-       integrator's step at the end of phase 2 and on the common mode of the settling bench
+     - rows states_v1, states_v2 and states_flip; loop_b2_error (CI run of commit ac00f0c:
+       0.007 to 0.012 %); design notes on the first integrator's step at the end of phase 2 and
+       on the common mode of the settling bench

@@ -47,3 +47,16 @@ in place of 5 ns, both on the header and cells of the tt modulator run, gave a1,
 within 3e-6, the offsets and steps within 0.06 uV, and kick, slew, tau and settling time within
 0.05 % (11,539 points against 18,877 with the former 12-cycle pattern). The bench now runs with
 the 40 ns limit, in 170 s at tt on a machine shared with other runs.
+
+Planted fault without Cd2 feedback
+----------------------------------
+
+With the step cycles moved, v1 stays within 0.15 V, so a second integrator without its Cd2
+feedback (the planted fault cd2_reference_swap) steps by a2 v1, at most 0.037 V, and no step
+reached the 0.04 V that the settling figures ask for. The model bench then stopped with "no step of
+one integrator is large enough to fit its settling", so the fault's sndr row gave no value instead
+of failing, and signoff counted the fault as not caught (first CI run of this change, 2089 s). Where
+no step of an integrator reaches its threshold, its settling figures now come from its largest step,
+and a step under 5 mV still fails the bench. The circuit's own figures are unchanged, because its
+steps reach the thresholds. In the next CI run the fault gave an SNDR of 22.0 to 51.3 dB over the
+four corners against the limit of 76 dB, and was caught.

@@ -76,12 +76,12 @@ noise is the sum of 18 one-pole sections, three a decade from 0.05 Hz, weighted 
 
 | Parameter | Meaning | Block run (model bench and modulator bench) |
 |---|---|---|
-| a1, r1, a2, b2 | input and reference coefficients of the first integrator (Cs1/Ci1 and the plates' coupling to the virtual grounds), Cs2/Ci2, Cd2/Ci2 | bench/model_settling.sp, eight cycles in which input and decision move apart; least squares on the change over phase 2, taken as charge through the amplifier tables of the model's own equation |
+| a1, r1, a2, b2 | input and reference coefficients of the first integrator (Cs1/Ci1 and the plates' coupling to the virtual grounds), Cs2/Ci2, Cd2/Ci2 | bench/model_settling.sp, eight cycles in which input and decision move apart, after 20 cycles in which the amplifiers' input common mode settles; least squares on the change over phase 2, taken as charge through the amplifier tables of the model's own equation |
 | offset1, offset2 | charge over Ci that phase 2 adds beside the coefficients | the same fits |
 | step1, step1_y, step1_x, step2, step2_y | step of each output from the end of phase 2 to the next phase 1: constant, per decision, and for v1 per volt of input | the same run, least squares on the decision and the next cycle's input |
 | error1, error2 | input needed for each output, -0.8 to 0.8 V | bench/model_gain1.sp and model_gain2.sp, gain of each amplifier as loaded in phase 2 against held output, integrated |
 | clip1, clip2 | output where the gain has fallen to a tenth | the same sweeps |
-| kick, slew, tau (each integrator) | phase-2 settling | bench/model_settling.sp, the largest steps, worst of each |
+| kick, slew, tau (each integrator) | phase-2 settling | bench/model_settling.sp, worst of the steps of at least 0.1 V on v1 and 0.04 V on v2, or of the largest step where none is that large |
 | phase2_time | early phase-2 width | bench/model_settling.sp |
 | thermal, flicker | input-referred rms in 1 kHz (estimate) | bench/noise.sp with rufsdm.noise |
 | comparator_offset, comparator_hysteresis | flip point and decision memory at VCMO | bench/comparator_offset.sp, without mismatch |
@@ -147,10 +147,11 @@ build/model/levels.txt, the tables to sweep.csv and stability.csv.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 0bc6dac with an empty HOME. It ran
-`make check`: the Python tests, the layout, then `signoff run signoff/core.toml` (SIGNOFF PASS,
-DRC, LVS and the five rows on the extracted first integrator) and `signoff run
-signoff/rufsdm.toml` (SIGNOFF PASS, 43 of 43 rows met, the three planted faults caught). The
+The figures below come from `.ci/run` on a clean clone of commit ac00f0c with an empty HOME. It ran
+`make check`: the layout, then `signoff run signoff/core.toml` (SIGNOFF PASS, DRC, LVS and the
+five rows on the extracted first integrator), then `signoff run signoff/rufsdm.toml` (SIGNOFF
+PASS, 46 of 46 rows met, the three planted faults caught) with the Python tests beside it (206
+passed). The
 schematic lines of the first table are from `signoff sim signoff/rufsdm.toml ota_ac int1_loop
 noise --schematic` on commit e0e02e5, where the drawn cells carry no wire loads and the joint
 between them had no wire-load estimate yet; they were not run again. Noise figures are estimates from .noise and kT/C, because ngspice's devices
@@ -194,19 +195,25 @@ are schematics.
 | Common-mode error after 20 cycles, high-rail start (mV) | <= 20 | 16.7 | 14.2 | 14.1 | 18.6 |
 | Common mode at release from the rail, worst start (mV) | <= 50 | 21.4 | 17.9 | 16.9 | 25.3 |
 | Bitstream mean at +0.2 V, cycles 21 to 200 | 0.38 to 0.42 | 0.400 | 0.389 | 0.389 | 0.389 |
-| Model's mean, same input and cycles | | 0.400 | 0.400 | 0.400 | 0.411 |
-| Model against transistors, mean error | <= 0.025 | 0.000 | 0.011 | 0.011 | 0.022 |
+| Model's mean, same input and cycles | | 0.389 | 0.400 | 0.400 | 0.389 |
+| Model against transistors, mean error | <= 0.025 | 0.011 | 0.011 | 0.011 | 0.000 |
 | Bitstream mean at -0.35 V, transistors and model | | -0.700, -0.700 | | | |
 | Model against transistors at -0.35 V, mean error | <= 0.025 at tt | 0.000 | | | |
+| Model from the state at cycle 20, largest v1 difference (uV) | <= 250 | 56.9 | 31.6 | 100.6 | 175.7 |
+| The same, largest v2 difference (mV) | <= 5 | 1.53 | 0.98 | 1.89 | 2.80 |
+| The same, transistors' v2 beyond the model's threshold at a differing decision (mV) | <= 1 | 0 | 0 | 0 | 0.07 |
+| The same, cycles to the first differing decision, of 180 | | 146 | 160 | 176 | 52 |
+| The same at -0.35 V: v1 (uV), v2 (mV), cycles | | 178.2, 1.96, 97 | | | |
+| Block fit's b2 against the loop's own, on the bare steps (%) | | +0.009 | +0.007 | +0.012 | +0.009 |
 | Power of analog blocks and clock generator (uW) | <= 170 at tt | 31.0 | 20.1 | 28.9 | 49.4 |
-| Transistor run time, 200 cycles (s) | 600, the aim | 490 | 479 | 470 | 493 |
+| Transistor run time, 200 cycles (s), with nine other jobs or more | | 1057 | 1057 | 1026 | 1064 |
+| Transient timepoints, 200 cycles | | 187,711 | 186,116 | 181,362 | 184,547 |
 
 The project's own rows (frozen operating points within 20 mV of VCMO, clock non-overlap and early
 lead, comparator decisions, bias supply) were met at every corner in the same run. The high-rail
 start of cmfb_start at ff_hot is the tightest binding figure, 18.6 mV against 20 mV, and the
-model's agreement at ff_hot the next, 0.022 against 0.025: two decisions in 180. The second
-agreement row runs the transistor modulator once more, at tt and -0.35 V (bench
-modulator_negative). One operating
+state rows hold with most room at ff_hot, where v1 came within 175.7 uV of its 250 uV bar. At tt
+the modulator bench runs -0.35 V beside +0.2 V (1051 s, 181,880 timepoints). One operating
 point of int1_loop at ss_cold, the one that drives the CMFB control node for a loop that the
 figures do not use, converged only through ngspice's transient fallback, and signoff notes it.
 
@@ -218,29 +225,33 @@ tone at -6 dBFS and again at -60 dBFS for the dynamic range.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz band (dB) | >= 76 | 79.4 | 79.4 | 78.5 | 78.5 |
-| SFDR (dB) | >= 85 | 93.0 | 91.7 | 92.9 | 91.2 |
-| Dynamic range (dB) | >= 82 | 85.4 | 85.7 | 85.0 | 84.6 |
+| SNDR at -6 dBFS, 1 kHz band (dB) | >= 76 | 79.0 | 79.4 | 78.5 | 78.5 |
+| SFDR (dB) | >= 85 | 93.1 | 91.3 | 93.1 | 92.2 |
+| Dynamic range (dB) | >= 82 | 85.5 | 85.6 | 84.7 | 84.8 |
 | First integrator's clipping level, differential (V) | | 0.845 | 0.763 | 0.680 | 0.848 |
-| First integrator's largest output in phase 2 with the kick, -6 dBFS (V) | | 0.370 | 0.383 | 0.377 | 0.366 |
-| Headroom of the first integrator to its clipping level (V) | >= 0 | 0.475 | 0.380 | 0.304 | 0.482 |
-| Headroom of the second integrator to its clipping level (V) | >= 0 | 0.739 | 0.656 | 0.576 | 0.748 |
-| First integrator's kick at phase 2, times its step | | 1.96 | 2.03 | 2.00 | 1.87 |
-| First integrator's slew rate (V/us) | | 0.90 | 0.62 | 0.88 | 1.37 |
-| First integrator within 1 % of its step (ns, of a 1.92 us phase) | | 500 | 757 | 527 | 321 |
+| First integrator's largest output in phase 2 with the kick, -6 dBFS (V) | | 0.363 | 0.370 | 0.369 | 0.357 |
+| Headroom of the first integrator to its clipping level (V) | >= 0 | 0.482 | 0.393 | 0.311 | 0.491 |
+| Headroom of the second integrator to its clipping level (V) | >= 0 | 0.738 | 0.657 | 0.574 | 0.741 |
+| First integrator's kick at phase 2, times its step | | 1.87 | 1.96 | 1.91 | 1.73 |
+| First integrator's slew rate (V/us) | | 1.03 | 0.75 | 1.02 | 1.52 |
+| First integrator within 1 % of its step (ns, of a 1.92 us phase) | | 426 | 646 | 467 | 279 |
+| First integrator's step at the end of phase 2 (uV), constant and per decision | | 25.3, 45.3 | 21.1, 30.4 | 21.0, 33.2 | 30.3, 62.8 |
+| The same, per volt of input (uV/V) | | -66.2 | -54.5 | -60.1 | -73.1 |
 | Comparator's flip-point shift between a -1 and a +1 decision (mV) | | 1.13 | 0.63 | 0.63 | 1.13 |
 | Sampling path's gain error (%) | | -0.30 | -0.28 | -0.32 | -0.35 |
-| Sampling path's HD2 and HD3 at -6 dBFS (dBc) | | -137, -115 | -108, -114 | -127, -137 | -125, -130 |
+| Sampling path's HD2 at -6 dBFS (dBc) | | below -115 | below -100 | below -117 | below -112 |
+| Sampling path's HD3 at -6 dBFS (dBc) | | -115 | below -104 | below -122 | below -116 |
 
 The SNDR is 2.5 to 3.4 dB over the limit at every corner. At tt the first integrator's 15.2 uV of
 thermal and 7.7 uV of flicker noise against the 177 mV rms tone allow 80.3 dB, and the ideal
 loop's quantisation noise 84.6 dB (tests/test_spectrum.py), which together give 79.0 dB.
 
-The measured static transfer of the sampling path puts its second and third harmonics at -108 to
--137 dBc at -6 dBFS, so the SFDR stays set by the one-bit loop's own third harmonic (93.5 dB with
-ideal parameters), and it moved by 1.1 dB or less at each corner against the run of commit
-744554d, which had no transfer. The model tests show that a transfer with c3 = 0.064 /V^2 or
-c2 = 0.008 /V takes the SFDR to 60 dB, so a distorting input path would show in the row.
+The static transfer of the sampling path resolves only c3 at tt (4.8 standard errors). Every other
+coefficient stands at less than three standard errors, so its harmonic is given as the bound that
+the coefficient plus three standard errors sets. The SFDR stays set by the one-bit loop's own third
+harmonic (93.5 dB with ideal parameters). The model tests show that a transfer with
+c3 = 0.064 /V^2 or c2 = 0.008 /V takes the SFDR to 60 dB, so a distorting input path would show in
+the row.
 
 `make model` at tt on commit c3313ea (1283 s on a machine shared with other runs, 975 s of it the
 sweep) swept the level from -100 to 0 dBFS (2^17 cycles a level). SNDR peaks at 80.7 dB at
@@ -315,28 +326,33 @@ circuit/integrator1.sp.
 
 ### Run time
 
-The whole `.ci/run` took 2065 s (34.4 minutes) on 8 cores: 1348 s for the rufsdm rows and 591 s
-for its three planted faults. The transistor modulator runs once a corner, 200 cycles on one
-thread, alongside the other benches: it took 490 s at tt, 479 s at ss_cold, 470 s at ss_hot and
-493 s at ff_hot (figure `modulator.runtime_s`), within the aim of 600 s a corner; the run at
--0.35 V took 453 s at tt. In the CI run of commit 744554d the same bench took 1034 to 1062 s.
+The whole `.ci/run` took 2095 s (34.9 minutes) on 8 cores, over the aim of 30 minutes, and stands
+on signoff/pending (ci_time). The layout and signoff/core.toml took 56 s, the rufsdm rows 1465 s
+and its three planted faults 574 s, most of that the missing-Cd2 fault, which reruns the model
+bench at every corner, two corners at a time. The Python tests took 263 s beside the rows. Each
+line of the CI log carries its seconds from the start.
 
-The bench reaches this in three ways, each stated in bench/modulator.sp and rufsdm/modulator.py:
-the extracted amplifier's parallel fingers are merged into one instance each before the run (95
-transistors become about 38), the charge floor of the step control (chgtol) goes from 10 to
-30 fC, and the output grid holds every phase end. The input pins carry 0.4 pF each, the kit's
-analog pad cell and a bond pad, which models the pin and costs no time. Where the timepoints went,
-the trials that failed, and the comparison with the reference deck are in the design note on the
-modulator deck's run time. `make deck-compare` runs the bench's deck and its reference (no deck
-options, transistors unmerged) side by side at tt over all 200 cycles. On commit 0bc6dac they gave
-the same 200 decisions, v1 within 47.7 uV and v2 within 788 uV at every phase end, in 468 s
-against 870 s.
+Every transistor modulator run starts in the first wave of the rows, the run at -0.35 V beside the
+one at +0.2 V in the tt job, each ngspice on one thread in a folder of its own. The model bench runs
+its six block benches three at a time, and the modulator bench runs its five one at a time beside
+its transistor runs. The rows ran with a load average of 11 to 15, and the five transistor runs
+took 1026 to 1064 s each (figures runtime_s and runtime_s_negative). A modulator run prints
+ngspice's transient timepoints and iterations beside its seconds, because those do not change with
+the machine: 181,362 to 187,711 timepoints and 605,280 to 632,281 iterations over 200 cycles at
++0.2 V, and 181,880 and 610,244 at -0.35 V. The first CI run of this change, with the tests before
+the rows and the modulator bench's block runs in parallel, took 2089 s, so the order of the runs
+moves the total by less than a minute: the rows are bound by the cores, and what remains is to
+take CPU time out of the benches.
 
-`make model` took 10 minutes at tt on commit 0bc6dac, beside the CI run, most of it the sweep of
-seventeen levels. With the stability runs of review R28 the sweep is 135 model runs (the seventeen
-levels, 117 stability runs of 2^17 cycles and the 2^18-cycle tone), about 20 s of CPU each; through
-three workers it took 17.7 minutes (2806 s of CPU) on a machine shared with other jobs, after 6.4
-minutes of the model bench.
+The bench reaches its per-run time in three ways, each stated in bench/modulator.sp and
+rufsdm/modulator.py: the extracted amplifier's parallel fingers are merged into one instance each
+before the run (95 transistors become about 38), the charge floor of the step control (chgtol)
+goes from 10 to 30 fC, and the output grid holds every phase end. The input pins carry 0.4 pF
+each, the kit's analog pad cell and a bond pad, which models the pin and costs no time. Where the
+timepoints went, the trials that failed, and the comparisons with the reference deck (at tt, +0.2
+and -0.35 V, with the merge alone, and at ss_hot and ff_hot) are in the design note on the
+modulator deck's run time. None of them gave a differing decision in 200, and v1 stayed within
+86.3 uV at every phase end.
 
 ## Tools
 
