@@ -253,15 +253,15 @@ harmonic (93.5 dB with ideal parameters). The model tests show that a transfer w
 c3 = 0.064 /V^2 or c2 = 0.008 /V takes the SFDR to 60 dB, so a distorting input path would show in
 the row.
 
-`make model` at tt on commit c3313ea (1283 s on a machine shared with other runs, 975 s of it the
+`make model` at tt on commit ac00f0c (1226 s on a machine shared with other runs, 968 s of it the
 sweep) swept the level from -100 to 0 dBFS (2^17 cycles a level). SNDR peaks at 80.7 dB at
--4 dBFS and falls to 78.2 dB at -2 dBFS, 71.9 dB at -1 dBFS and 48.1 dB at 0 dBFS, where the
-second integrator reaches its clipping level (8813 clips; the first swings to 0.461 V of its
-0.845 V). The overload level is -2 dBFS, so the dynamic range against it is 83.6 dB at tt, against
-85.6 dB against full scale. In the same run all nine stability runs were bounded at every level
+-4 dBFS and falls to 77.9 dB at -2 dBFS, 71.7 dB at -1 dBFS and 48.1 dB at 0 dBFS, where the
+second integrator reaches its clipping level (8972 clips; the first swings to 0.457 V of its
+0.845 V). The overload level is -2 dBFS, so the dynamic range against it is 83.5 dB at tt, against
+85.5 dB against full scale. In the same run all nine stability runs were bounded at every level
 from -6 to -0.5 dBFS, so the stability limit is -0.5 dBFS. At -0.5 dBFS the largest swings were
-0.422 V of 0.845 V and 0.456 V of 0.844 V and the SNDR 65.5 to 81.5 dB. At 0 dBFS no run was
-bounded, the second integrator reached its clipping level in each, and the nine runs clipped 62358
+0.433 V of 0.845 V and 0.459 V of 0.844 V and the SNDR 65.6 to 81.5 dB. At 0 dBFS no run was
+bounded, the second integrator reached its clipping level in each, and the nine runs clipped 62637
 times.
 
 ### Decimator
