@@ -1,6 +1,7 @@
 """The model against the transistors state by state, from the transistor run's state at cycle 20."""
 
 import dataclasses
+import itertools
 import os
 
 import numpy as np
@@ -83,7 +84,7 @@ def compare(reference, run_model, parameters, start=START_CYCLE, max_segments=MA
         raise StateError(f"start cycle {start} lies outside the {last} cycles of the reference")
     v1_max = v2_max = flip_max = 0.0
     first_segment = None
-    differing = segments = compared = 0
+    differing = segments = 0
     cycle = start
     while cycle < last and segments < max_segments:
         state = (reference.v1_held[cycle - 1], reference.v2_held[cycle - 1], reference.decisions[cycle])
@@ -98,7 +99,6 @@ def compare(reference, run_model, parameters, start=START_CYCLE, max_segments=MA
             if now - 1 < len(reference.v1_held):
                 v1_max = max(v1_max, abs(v1_held - reference.v1_held[now - 1]))
                 v2_max = max(v2_max, abs(v2_held - reference.v2_held[now - 1]))
-            compared += 1
             if now == last or decided == reference.decisions[now]:
                 continue
             differing += 1
@@ -112,7 +112,7 @@ def compare(reference, run_model, parameters, start=START_CYCLE, max_segments=MA
             first_segment = now - start
         cycle = now
     return {"v1_uv": v1_max * 1e6, "v2_mv": v2_max * 1e3, "flip_mv": flip_max * 1e3, "cycles": first_segment,
-            "differing": differing, "segments": segments, "compared": compared}
+            "differing": differing, "segments": segments}
 
 
 def loop_coefficients(reference, start=START_CYCLE):
@@ -129,9 +129,8 @@ def loop_coefficients(reference, start=START_CYCLE):
 
 
 def model_runner(image, folder, parameters, dc_v, prefix="states"):
-    count = [0]
+    runs = itertools.count(1)
 
     def run(state, cycles):
-        count[0] += 1
-        return model.from_state(image, folder, f"{prefix}_{count[0]}", parameters, state, cycles, dc_v)
+        return model.from_state(image, folder, f"{prefix}_{next(runs)}", parameters, state, cycles, dc_v)
     return run
