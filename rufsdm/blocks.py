@@ -9,6 +9,7 @@ import subprocess
 import numpy as np
 
 from rufsdm import noise, waveform
+from rufsdm.netlist import merged_file
 
 PERIOD_S = 3.90625e-6
 REFERENCE_V = 0.5
@@ -17,6 +18,8 @@ TABLE_STEP_V = 0.05
 TABLE_POINTS = 33
 CLIP_GAIN_SHARE = 0.1
 BLOCK_WORKERS = 3
+# transient block benches that run on the merged cells
+MERGED_BENCHES = ("model_gain1", "model_gain2", "model_settling")
 
 # input and decision of each step cycle of bench/model_settling.sp, in its order; the input holds
 # after the last. Input, decision and a constant are orthogonal over the eight cycles, and so are
@@ -411,8 +414,13 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False, workers=BLO
     names = ["model_gain1", "model_gain2", "model_settling", "noise", "comparator_offset"]
     if with_transfer:
         names.insert(0, "int1_transfer")
+    # The gain and settling benches take the cells with parallel fingers merged, as the modulator
+    # bench does (design note: run time of the block runs). The transfer bench resolves tenths of a
+    # microvolt, which the merged cells do not hold, and the noise and comparator benches are short.
+    merged = merged_file(folder, netlist)
+    cells = {name: merged if name in MERGED_BENCHES else netlist for name in names}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {name: pool.submit(simulate, root, folder, name, header, netlist) for name in names}
+        jobs = {name: pool.submit(simulate, root, folder, name, header, cells[name]) for name in names}
         logs = {name: job.result() for name, job in jobs.items()}
 
     gains = {which: gain_points(logs[f"model_gain{which}"]) for which in (1, 2)}

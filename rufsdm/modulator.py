@@ -64,16 +64,6 @@ def measured(log, name):
     return float(found[0])
 
 
-def merged_cells(folder, cells):
-    """The cells with parallel transistors merged, which the long run evaluates in about half the time."""
-    with open(cells) as handle:
-        text, _, _ = netlist.merge_parallel(handle.read())
-    path = os.path.join(folder, "modulator_cells.spice")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
-
-
 def simulate(root, folder, header, cells, level, options=True, merge=True):
     """One run of bench/modulator.sp in folder: its log, waveforms, seconds and step counts.
 
@@ -85,7 +75,7 @@ def simulate(root, folder, header, cells, level, options=True, merge=True):
     if not options:
         template = re.sub(r"^\.options .*\n", "", template, flags=re.MULTILINE | re.IGNORECASE)
     if merge:
-        cells = merged_cells(folder, cells)
+        cells = netlist.merged_file(folder, cells, "modulator_cells.spice")
     deck_path = os.path.join(folder, "modulator.sp")
     with open(deck_path, "w") as handle:
         handle.write(build_deck(template, header, cells, root, level))
