@@ -24,9 +24,9 @@ settling bench                164 s       104 s       a1, r1, a2, b2 within 1.3e
 common-mode start-up bench    258 s       165 s       every figure within 0.02 mV
 ============================  ==========  ==========  =============================================
 
-`signoff sim signoff/rufsdm.toml model --corner tt` on the new code then gave SNDR 79.05 dB
-against 79.03 dB in that CI run. The first-integrator transfer bench stays on the cells as given:
-merged, its spread of the zero-input points grew from 0.03 uV to 0.35 uV and the standard error of
+`signoff sim signoff/rufsdm.toml model --corner tt`, with the transfer bench merged as well, then
+gave SNDR 79.05 dB against 79.03 dB in that CI run. The first-integrator transfer bench stays on the
+cells as given: merged, its spread of the zero-input points grew from 0.03 uV to 0.35 uV and the standard error of
 c3 from 2.5e-5 to 3.7e-5, because that bench resolves tenths of a microvolt on a 0.1 V step.
 
 A shorter settling bench, with the virtual grounds held until cycle 6 and the step cycles at 8 to 15
