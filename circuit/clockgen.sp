@@ -1,4 +1,4 @@
-.subckt clockgen VDD VSS CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE
+.subckt clockgen VDD VSS CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE CHOP CHA CHAB CHB CHBB
 
 * clock input
 xclkb CLKB CLK VDD VSS sg13g2_inv_1 ; phase 1 request, one gate load on the clock
@@ -39,6 +39,20 @@ xdacp DACP DACPB VDD VSS sg13g2_inv_1 ; 75 fF load
 xdacnb DACNB PHI2 BSI VDD VSS sg13g2_nand2_1 ; as xdacpb
 xdacn DACN DACNB VDD VSS sg13g2_inv_1 ; as xdacp
 
+* chopper phases
+* The divider toggles as phi1e rises, after phi2e has fallen, so the choppers swap while the
+* virtual grounds see only ci1 and the input gates. While chop is low it is held reset, with cha
+* high and chb low.
+xdiv SWAP SWAPB PHI1E SWAPB CHOP VDD VSS sg13g2_dfrbp_1 ; divide by two
+xnora CHAI SWAP CHBL VDD VSS sg13g2_nor2_1 ; cha waits for chb to fall
+xnorb CHBI SWAPB CHAL VDD VSS sg13g2_nor2_1 ; chb waits for cha to fall
+xdela CHAL CHAI VDD VSS sg13g2_dlygate4sd3_1 ; non-overlap, so the choppers never join vgp and vgn
+xdelb CHBL CHBI VDD VSS sg13g2_dlygate4sd3_1 ; as xdela
+xchab CHAB CHAI VDD VSS sg13g2_inv_2 ; output chopper pmos gates
+xcha CHA CHAB VDD VSS sg13g2_inv_2 ; both choppers' nmos gates
+xchbb CHBB CHBI VDD VSS sg13g2_inv_2 ; as xchab
+xchb CHB CHBB VDD VSS sg13g2_inv_2 ; as xcha
+
 * wire estimates
 xwphi1 PHI1 VSS cparasitic c=30f ; to both switchcaps and both otas
 xwphi1b PHI1B VSS cparasitic c=30f ; as phi1
@@ -51,4 +65,8 @@ xwdacpb DACPB VSS cparasitic c=15f ; as dacp
 xwdacn DACN VSS cparasitic c=15f ; as dacp
 xwdacnb DACNB VSS cparasitic c=15f ; as dacp
 xwstrobe STROBE VSS cparasitic c=5f ; short run to the comparator
+xwcha CHA VSS cparasitic c=15f ; to both choppers of the first integrator
+xwchab CHAB VSS cparasitic c=15f ; as cha
+xwchb CHB VSS cparasitic c=15f ; as cha
+xwchbb CHBB VSS cparasitic c=15f ; as cha
 .ends clockgen
