@@ -68,6 +68,12 @@ module rufsdm_model #(
     real comparator_offset = 0.0;
     real comparator_hysteresis = 0.0;
 
+    // chopped first stage: the fs/2 ripple of v1 about its unchopped path (positive in the through
+    // position), and the residual offset at the input
+    int  chop = 0;
+    real chop_ripple = 0.0;
+    real chop_offset = 0.0;
+
     // state
     real v1 = 0.0;
     real v2 = 0.0;
@@ -80,6 +86,7 @@ module rufsdm_model #(
     real v2_swing = 0.0;
     int  y = -1;
     int  clips = 0;
+    int  chop_position = 1;     // +1 through, -1 crossed; the divider's reset leaves it through
     integer seed = SEED;
 
     real section_pole [SECTIONS];
@@ -145,8 +152,12 @@ module rufsdm_model #(
             "flicker":               flicker = value;
             "comparator_offset":     comparator_offset = value;
             "comparator_hysteresis": comparator_hysteresis = value;
+            "chop":                  chop = (value != 0.0);
+            "chop_ripple":           chop_ripple = value;
+            "chop_offset":           chop_offset = value;
             default: $fatal(1, "model: unknown parameter %s", key);
         endcase
+        if (key == "chop" && value != 0.0 && value != 1.0) $fatal(1, "model: chop must be 0 or 1");
     endtask
 
     // noise sources
@@ -257,8 +268,10 @@ module rufsdm_model #(
 
     // phase 1 ends: the input is sampled with its noise
     always @(negedge clk)
-        if (rst_n)
+        if (rst_n) begin
             x = vin + thermal * $sqrt(OSR) * gaussian() + flicker_sample();
+            if (chop) x += chop_offset;
+        end
 
     // the largest |output| so far, with this phase 2: the kick goes the wrong way by kick times the
     // step, and the phase ends at next
@@ -278,6 +291,7 @@ module rufsdm_model #(
             v1 = 0.0;
             v2 = 0.0;
             y = -1;
+            chop_position = 1;
             bs <= 1'b0;
         end else begin
             target1 = static_output(1, v1, a1 * transferred(x) - r1 * y * VREF + offset1, a1, parasitic1);
@@ -292,6 +306,13 @@ module rufsdm_model #(
             // charge that depends on the decision used and on the input
             v1 = next1 + step1 + step1_y * y + step1_x * x;
             v2 = next2 + step2 + step2_y * y;
+
+            // the choppers swap as phase 1 starts and Ci1 holds its charge, so v1 crosses to the other
+            // side of its unchopped path
+            if (chop) begin
+                chop_position = -chop_position;
+                v1 += 2.0 * chop_ripple * chop_position;
+            end
             if ($abs(v1) > v1_peak) v1_peak = $abs(v1);
             if ($abs(v2) > v2_peak) v2_peak = $abs(v2);
 

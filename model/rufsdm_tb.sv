@@ -24,8 +24,8 @@ module rufsdm_tb;
         integer bits_file, trace_file;
         string  trace_path;
         real    v1_start, v2_start;
-        int     y_start, y_used;
-        bit     from_state;
+        int     y_start, y_used, chop_next;
+        bit     from_state, chop_given;
 
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("tone_bin=%d", tone_bin));
@@ -46,6 +46,11 @@ module rufsdm_tb;
             if (y_start != 1 && y_start != -1) $fatal(1, "y_start must be 1 or -1");
         end
 
+        // the chopper position that the next swap gives, with v1_start on the side of the present one
+        chop_given = $value$plusargs("chop_next=%d", chop_next);
+        if (chop_given && !from_state) $fatal(1, "chop_next belongs to a start state");
+        if (chop_given && chop_next != 1 && chop_next != -1) $fatal(1, "chop_next must be 1 or -1");
+
         // reset released in the middle of the first phase 1, so that its end samples the input
         vin = offset;
         #(PERIOD / 4.0);
@@ -54,6 +59,8 @@ module rufsdm_tb;
             dut.v1 = v1_start;
             dut.v2 = v2_start;
             dut.y = y_start;
+            if (dut.chop && !chop_given) $fatal(1, "a chopped start state needs chop_next");
+            if (chop_given) dut.chop_position = -chop_next;
         end
 
         // coherent tone: cycle n samples sin(2 pi k n / N); the next sample is applied in phase 1

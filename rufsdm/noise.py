@@ -4,10 +4,15 @@ import math
 import os
 import sys
 
+import numpy as np
+
 BOLTZMANN = 1.380649e-23
 OSR = 128
 BAND_LOW_HZ = 1.0
 BAND_HIGH_HZ = 1.0e3
+CHOP_HZ = 128.0e3
+# share of a white density that the harmonics beyond the data may leave out of the fold
+FOLD_LEFT_OUT = 1.0e-3
 
 
 class NoiseDataError(ValueError):
@@ -73,12 +78,57 @@ def white_floor(freq, psd, low=1.0e4, high=1.0e7):
     return best[1], best[2]
 
 
+def flicker_excess(freq, psd):
+    """The density less its white floor, zero where it lies below the floor."""
+    _, floor = white_floor(freq, psd)
+    return [max(s - floor, 0.0) for s in psd]
+
+
 def split(freq, psd):
     """Thermal variance (whole band, flicker excess removed) and in-band flicker variance."""
     corner, floor = white_floor(freq, psd)
     white = [min(s, floor) if f < corner else s for f, s in zip(freq, psd)]
-    excess = [max(s - floor, 0.0) for s in psd]
+    excess = flicker_excess(freq, psd)
     return integrate(freq, white), integrate(freq, excess, BAND_LOW_HZ, BAND_HIGH_HZ)
+
+
+def fold(freq, psd, chop_hz=CHOP_HZ, high=BAND_HIGH_HZ, left_out=FOLD_LEFT_OUT):
+    """One-sided density at the grid points up to high after chopping by a square wave at chop_hz.
+
+    Odd harmonic k carries 8/(k pi)^2 of the density, half from each sideband k chop_hz -+ f. The
+    harmonics stop where the upper sideband passes the last point of the data.
+    """
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if freq[0] <= 0:
+        raise NoiseDataError("the spectrum starts at zero frequency")
+    band = freq[freq <= high]
+    if band.size == 0 or chop_hz - band[-1] < freq[0]:
+        raise NoiseDataError(f"the data do not reach below {chop_hz - high:g} Hz for the first harmonic")
+    count = int((freq[-1] - band[-1]) // chop_hz)
+    harmonics = np.arange(1, count + 1, 2, dtype=float)
+    weights = 8.0 / (np.pi * harmonics) ** 2
+    missing = 1.0 - weights.sum()
+    if missing > left_out:
+        raise NoiseDataError(f"the data end at {freq[-1]:g} Hz, which leaves {missing:.2g} of the chopped "
+                             f"density out, more than {left_out:g}")
+
+    # interpolated on the logarithm of frequency, as the grid is logarithmic
+    log_freq = np.log(freq)
+    folded = np.zeros(band.size)
+    block = 4096
+    for start in range(0, harmonics.size, block):
+        centre = harmonics[start:start + block, None] * chop_hz
+        lower = np.interp(np.log(centre - band), log_freq, psd)
+        upper = np.interp(np.log(centre + band), log_freq, psd)
+        folded += (weights[start:start + block, None] * (lower + upper) / 2).sum(axis=0)
+    return band.tolist(), folded.tolist()
+
+
+def chopped_flicker(freq, psd, chop_hz=CHOP_HZ):
+    """In-band rms of the amplifier's flicker excess after chopping, input-referred as the unchopped one."""
+    band, folded = fold(freq, flicker_excess(freq, psd), chop_hz)
+    return math.sqrt(integrate(band, folded, BAND_LOW_HZ, BAND_HIGH_HZ))
 
 
 def in_band(variance_per_sample, osr=OSR):
@@ -114,6 +164,11 @@ def input_referred(phase1, charge2, input2, amplifier, osr=OSR, reference_hz=BAN
     return thermal, math.sqrt(flicker)
 
 
+def measure_chopped(folder):
+    """Chopped flicker rms from the amplifier density that bench/noise.sp writes in folder."""
+    return chopped_flicker(*read_spectrum(os.path.join(folder, "noise_amplifier.txt")))
+
+
 def measure(folder):
     """Thermal and flicker rms from the spectra that bench/noise.sp writes in folder."""
     phase1 = read_spectrum(os.path.join(folder, "noise_phase1.txt"))
@@ -127,11 +182,14 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         thermal, flicker = measure(folder)
+        chopped = measure_chopped(folder)
     except (OSError, NoiseDataError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print(f"thermal_uv = {thermal * 1e6:.4f}")
     print(f"flicker_uv = {flicker * 1e6:.4f}")
+    # an estimate: the frozen .noise density, folded, as if the chopper were an ideal square wave
+    print(f"chop_flicker_uv = {chopped * 1e6:.4f}")
     return 0
 
 

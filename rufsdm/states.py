@@ -22,13 +22,15 @@ class Trajectory:
     """Loop states by cycle: entry n - 1 belongs to cycle n.
 
     decisions: the decision used in phase 2 of the cycle. v1_end, v2_end: at the end of phase 2.
-    v1_held, v2_held: held in the phase 1 that follows; the last cycle may have none.
+    v1_held, v2_held: held in the phase 1 that follows; the last cycle may have none. chop, for a
+    chopped run: the chopper position in the cycle, +1 through and -1 crossed.
     """
     decisions: list
     v1_end: list
     v2_end: list
     v1_held: list
     v2_held: list
+    chop: list = None
 
     @property
     def cycles(self):
@@ -76,18 +78,24 @@ def compare(reference, run_model, parameters, start=START_CYCLE, max_segments=MA
     """Largest v1 and v2 differences at every phase end up to each differing decision.
 
     run_model(state, cycles) gives the model's updates from state (v1 held, v2 held, decision) over
-    the next cycles. The first segment starts from the reference's state at the end of cycle
-    start; after a differing decision the model restarts from the reference's state at that cycle.
+    the next cycles, with the position that the next swap gives for a chopped reference. The first
+    segment starts from the reference's state at the end of cycle start; after a differing decision
+    the model restarts from the reference's state at that cycle.
     """
     last = reference.cycles
     if not 0 < start < last:
         raise StateError(f"start cycle {start} lies outside the {last} cycles of the reference")
+    if reference.chop is not None and len(reference.chop) != last:
+        raise StateError(f"the reference holds {len(reference.chop)} chopper positions for {last} cycles")
     v1_max = v2_max = flip_max = 0.0
     first_segment = None
     differing = segments = 0
     cycle = start
     while cycle < last and segments < max_segments:
         state = (reference.v1_held[cycle - 1], reference.v2_held[cycle - 1], reference.decisions[cycle])
+        if reference.chop is not None:
+            # v1 is held in the next cycle's phase 1, after its swap; the swap after that reverses it
+            state += (-reference.chop[cycle],)
         updates = run_model(state, last - cycle)
         segments += 1
         for step, (used, v1_end, v1_held, v2_end, v2_held, decided) in enumerate(updates, 1):

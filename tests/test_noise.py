@@ -53,7 +53,7 @@ def test_split_separates_flicker_from_thermal():
     white, corner, pole = 1.0e-16, 2.0e3, 2.0e6
     thermal, flicker = noise.split(freq, flicker_psd(freq, white, corner, pole))
     assert thermal == pytest.approx(white * pole * math.pi / 2, rel=0.03)
-    assert flicker == pytest.approx(white * corner * math.log(1.0e3), rel=0.03)
+    assert flicker == pytest.approx(white * corner * math.log(1.0e3), rel=0.03, abs=0)
 
 
 def test_in_band_divides_by_the_oversampling_ratio():
@@ -124,4 +124,51 @@ def test_main_prints_both_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise.main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["thermal_uv", "flicker_uv"]
+    assert [line.split(" = ")[0] for line in lines] == ["thermal_uv", "flicker_uv", "chop_flicker_uv"]
+
+
+def test_white_stays_white_when_chopped():
+    freq = log_grid(1.0, 1.0e10)
+    band, folded = noise.fold(freq, [3.0e-16] * len(freq))
+    assert band[0] == 1.0 and band[-1] == pytest.approx(1.0e3)
+    assert folded == pytest.approx([3.0e-16] * len(band), rel=1.0e-4, abs=0)
+
+
+@pytest.mark.parametrize("harmonic", [1, 3, 5, 7, 51, 401])
+def test_each_odd_harmonic_folds_with_its_weight(harmonic):
+    # the density stands only between the even neighbours of one odd harmonic
+    low, high = (harmonic - 1) * noise.CHOP_HZ, (harmonic + 1) * noise.CHOP_HZ
+    freq = sorted(set(log_grid(1.0, 1.0e10)) | {low + (high - low) * i / 64 for i in range(65)} - {0.0})
+    psd = [1.0e-16 if low < f < high else 0.0 for f in freq]
+    _, folded = noise.fold(freq, psd)
+    expected = 8 / (harmonic * math.pi) ** 2 * 1.0e-16
+    assert folded == pytest.approx([expected] * len(folded), rel=1.0e-6, abs=0)
+
+
+def test_flicker_far_below_the_chopping_frequency_folds_to_nearly_nothing():
+    # pure 1/f with a 1 kHz corner on a white level w: each sideband pair at k fch gives about
+    # 8/(k pi)^2 w fc/(k fch), and the odd sum of 1/k^3 is 7 zeta(3)/8
+    white, corner = 1.0e-16, 1.0e3
+    freq = log_grid(1.0, 1.0e10)
+    psd = [white * corner / f for f in freq]
+    band, folded = noise.fold(freq, psd)
+    expected = 7 * 1.2020569 / math.pi ** 2 * white * corner / noise.CHOP_HZ
+    assert folded == pytest.approx([expected] * len(folded), rel=0.01, abs=0)
+    chopped = noise.integrate(band, folded, noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)
+    assert chopped < 1.0e-3 * noise.integrate(freq, psd, noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)
+
+
+def test_fold_fails_when_the_data_stop_short():
+    freq = log_grid(1.0, 1.0e6)
+    with pytest.raises(noise.NoiseDataError):
+        noise.fold(freq, [1.0e-16] * len(freq))
+
+
+def test_chopped_flicker_leaves_the_white_floor_out():
+    # the pole lies far out, so the floor is the white level and the excess is 1/f up to the chopper
+    freq = log_grid(1.0, 1.0e10)
+    white, corner, pole = 1.0e-16, 2.0e3, 1.0e9
+    chopped = noise.chopped_flicker(freq, flicker_psd(freq, white, corner, pole))
+    expected = math.sqrt(7 * 1.2020569 / math.pi ** 2 * white * corner / noise.CHOP_HZ * 999.0)
+    assert chopped == pytest.approx(expected, rel=0.02, abs=0)
+    assert noise.chopped_flicker(freq, [white] * len(freq)) == 0.0

@@ -84,6 +84,7 @@ noise is the sum of 18 one-pole sections, three a decade from 0.05 Hz, weighted 
 | kick, slew, tau (each integrator) | phase-2 settling | bench/model_settling.sp, worst of the steps of at least 0.1 V on v1 and 0.04 V on v2, or of the largest step where none is that large |
 | phase2_time | early phase-2 width | bench/model_settling.sp |
 | thermal, flicker | input-referred rms in 1 kHz (estimate) | bench/noise.sp with rufsdm.noise |
+| chop, chop_ripple, chop_offset | chopped mode (0 or 1), v1's fs/2 ripple about its unchopped path (V, positive in the through position), residual chopped offset added to the sampled input (V) | model bench only, from the offset bench and the offset budget (below) |
 | comparator_offset, comparator_hysteresis | flip point and decision memory at VCMO | bench/comparator_offset.sp, without mismatch |
 | parasitic1, parasitic2 | virtual-ground capacitance over Ci | estimates, 0.2 and 1.0 (about 1 pF of input-pair gate) |
 | transfer2, transfer3 | static transfer of the first sampling path, x + c2 x^2 + c3 x^3 | bench/int1_transfer.sp, charge per cycle at eleven DC levels from -0.5 to +0.5 V, least squares (model bench only) |
@@ -103,6 +104,18 @@ signal cancels, and at DC the switches settle completely, so their resistance do
 model holds neither of those, no distortion that depends on frequency or on the input's slope, no
 nonlinearity of the second integrator's sampling path and no comparator metastability.
 
+In chopped mode (chop = 1) the choppers swap as phase 1 starts, after the phase-2 step and before
+the comparator decides. Ci1 holds its charge while the amplifier's offset changes sign, so v1
+crosses to the other side of its unchopped path: it lies chop_ripple above that path in the
+through position and chop_ripple below it in the crossed one, and it alternates by twice
+chop_ripple at fs/2. The residual chopped offset, chop_offset, is added to every sampled input.
+The divider's reset leaves the choppers through, so the first swap after reset crosses them. A
+run started from a state in chopped mode must also be given the position that its next swap gives
+(+chop_next=1 for through, -1 for crossed), and v1_start is then taken to lie on the side of the
+other position. With chop = 0 the other two parameters have no effect, and the bitstreams and
+traces are exactly those of the model before the chopped mode was added (tests/test_chop.py holds
+their digests for a tone run and a run from a state with the tt parameters).
+
 The model bench prints SNDR and SFDR of a 250 Hz tone at -6 dBFS over 2^18 cycles (Hann window,
 coherent bin, 1 kHz band with bins 0 to 2 left out, so flicker is counted from 2.9 Hz) and the
 dynamic range. Dynamic range is the power of a full-scale sine over the in-band noise and
@@ -111,6 +124,27 @@ integrator's largest output within phase 2 with the kick included (v1_swing, v2_
 headroom to the clipping level (headroom1_v, headroom2_v), which the rows model_headroom1 and
 model_headroom2 hold at zero or more at every corner. Noise comes from seeded generators with
 fixed seeds. The comparator's own noise and the second integrator's noise are not modelled.
+
+The bench repeats both runs in chopped mode (chop_sndr_db, chop_dr_db), with the same records,
+seed and tones, four model runs two at a time. The chopped runs take chop_ripple = 1.16 mV, three
+sigma of the unchopped input offset (0.386 mV over 30 samples at tt in the CI run of ac00f0c),
+because the ripple is the amplifier's own offset swapped, and chop_offset = 60 uV, three sigma of
+the chopped offset budget of 20 uV. In place of the flicker parameter they take the chopped flicker
+(chop_flicker_uv below), which the bench prints with the ripple and residual that it used.
+`python3 -m rufsdm.model figures --params P --amplifier A --out D` gives the same figures from the
+parameter file and amplifier density of an earlier run, without block runs. For the modulator
+bench, `rufsdm.model.chopped_mean_at_dc` gives the model's bitstream mean at a DC input over the
+agreement window in chopped mode with a given ripple and residual.
+
+The noise bench's post-processing also prints chop_flicker_uv, an estimate of the in-band flicker
+with the first amplifier chopped at 128 kHz. The amplifier's input-referred density, less its
+white floor as for flicker_uv, is shifted by each odd harmonic k of the chopping frequency with the
+square wave's weight 8/(k pi)^2, split evenly over the two sidebands. It is then integrated from
+1 Hz to 1 kHz and referred as flicker_uv is. The harmonics run as far as the density reaches
+(10 GHz), and the fold fails if the harmonics beyond it would carry more than 0.1 % of a white
+density. The chopper is taken as an ideal square wave on the frozen amplifier's .noise density, so
+the estimate holds no switch noise, no residual offset and no change of the amplifier's operating
+point with the chopper position.
 
 The modulator bench compares the model with its transistor run in two ways. The agreement rows
 compare bitstream means over one window, cycles 21 to 200 of the transistor run, which
@@ -130,7 +164,9 @@ side of the model's comparator threshold (states_flip_mv). The bars were set fro
 stated accuracy before the first run, with the reasoning beside the rows in signoff/rufsdm.toml:
 250 uV on v1, 5 mV on v2 and 1 mV at a differing decision. The tests in tests/test_states.py run
 2000-cycle trajectories that the model itself makes: the unchanged model passes all three bars,
-and a2 10 % high or low, or a 5 mV comparator offset, fails one. The bench also fits a2 and b2 to
+and a2 10 % high or low, or a 5 mV comparator offset, fails one. A chopped reference trajectory
+holds the chopper position of each cycle, and each restart of the model then gives it the position
+that the next swap gives. The bench also fits a2 and b2 to
 the transistor run's own second-integrator steps (loop_a2, loop_b2) and prints how far the block
 fit's b2 lies from the loop's (loop_b2_error).
 
@@ -263,6 +299,24 @@ from -6 to -0.5 dBFS, so the stability limit is -0.5 dBFS. At -0.5 dBFS the larg
 0.433 V of 0.845 V and 0.459 V of 0.844 V and the SNDR 65.6 to 81.5 dB. At 0 dBFS no run was
 bounded, the second integrator reached its clipping level in each, and the nine runs clipped 62637
 times.
+
+### Chopped mode on the model
+
+These figures are not from a CI run. They were made outside CI from the parameter files and noise
+densities that the CI run of ac00f0c wrote at each corner, that is, from the circuit before the
+choppers were added: `python3 -m rufsdm.model figures --params P --amplifier A --out D` with each
+corner's model.params and noise_amplifier.txt, and `python3 -m rufsdm.noise` in a copy of each
+corner's noise folder. The unchopped SNDR and dynamic range of those runs are exactly the CI run's.
+
+| Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Chopped in-band flicker, 1 Hz to 1 kHz (uV, estimate) | <= 1 | 0.154 | 0.165 | 0.133 | 0.150 |
+| Chopped SNDR at -6 dBFS, 1.16 mV ripple, 60 uV residual (dB) | >= 78 at tt | 79.7 | 79.7 | 79.2 | 79.0 |
+| Chopped dynamic range (dB) | | 86.4 | 86.4 | 85.2 | 85.5 |
+
+The folded density is flat over the band (2.4e-17 V^2/Hz at tt). It comes mostly from the flicker
+excess near 128 kHz, which depends on where the white floor is taken (200 kHz at tt). A pure 1/f
+extrapolation of the excess at 1 kHz would give 0.24 uV at tt.
 
 ### Decimator
 
