@@ -309,8 +309,12 @@ module rufsdm_model #(
 
             // the choppers swap as phase 1 starts and Ci1 holds its charge, so v1 crosses to the other
             // side of its unchopped path
+            // Each input gate crosses to the other virtual ground still holding the amplifier's input,
+            // whose sign at the gates the swap reverses, so twice that charge moves onto Ci1. The gates
+            // are most of the virtual-ground capacitance that parasitic1 counts.
             if (chop) begin
                 chop_position = -chop_position;
+                v1 -= 2.0 * parasitic1 * input_error(1, v1);
                 v1 += 2.0 * chop_ripple * chop_position;
             end
             if ($abs(v1) > v1_peak) v1_peak = $abs(v1);

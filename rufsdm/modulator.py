@@ -17,26 +17,28 @@ PERIOD_S = 3.90625e-6
 CYCLES = window.LAST_CYCLE
 NEGATIVE_LEVEL_V = -0.35
 NEGATIVE_CORNERS = ("tt",)
+CHOP_CORNERS = ("tt",)
 COMMON_MODE_LIMIT_V = 0.020
-NODES = ["bs", "v1p", "v1n", "vg1p", "vg1n", "v2p", "v2n", "vg2p", "vg2n", "vcmi", "vcmo"]
+NODES = ["bs", "v1p", "v1n", "vg1p", "vg1n", "v2p", "v2n", "vg2p", "vg2n", "vcmi", "vcmo", "cha"]
 
 
 class RunError(RuntimeError):
     pass
 
 
-def build_deck(template, header, netlist, root, level):
+def build_deck(template, header, netlist, root, level, chop=False):
     return string.Template(template).substitute(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, ROOT=root,
-                                                LEVEL=f"{level:.6g}")
+                                                LEVEL=f"{level:.6g}", CHOP=int(chop))
 
 
-def bitstream(time_s, bs, vdd, cycles=CYCLES, period=PERIOD_S):
-    """The decision of each cycle as +1 or -1, read in the middle of its phase 2."""
+def bitstream(time_s, bs, vdd, cycles=CYCLES, period=PERIOD_S, name="bitstream"):
+    """The level of a logic line in each cycle as +1 or -1, read in the middle of its phase 2: the
+    decision for BS, the chopper position (+1 through) for CHA."""
     bits = []
     for n in range(cycles):
         level = waveform.value_at(time_s, bs, (n + 0.75) * period) / vdd
         if 0.2 < level < 0.8:
-            raise RunError(f"cycle {n + 1}: bitstream at {level:.2f} of the supply, not a logic level")
+            raise RunError(f"cycle {n + 1}: {name} at {level:.2f} of the supply, not a logic level")
         bits.append(1 if level >= 0.8 else -1)
     return bits
 
@@ -64,7 +66,7 @@ def measured(log, name):
     return float(found[0])
 
 
-def simulate(root, folder, header, cells, level, options=True, merge=True):
+def simulate(root, folder, header, cells, level, options=True, merge=True, chop=False):
     """One run of bench/modulator.sp in folder: its log, waveforms, seconds and step counts.
 
     Without options the deck's own .options line is dropped, and without merge the cells go in as
@@ -78,7 +80,7 @@ def simulate(root, folder, header, cells, level, options=True, merge=True):
         cells = netlist.merged_file(folder, cells, "modulator_cells.spice")
     deck_path = os.path.join(folder, "modulator.sp")
     with open(deck_path, "w") as handle:
-        handle.write(build_deck(template, header, cells, root, level))
+        handle.write(build_deck(template, header, cells, root, level, chop))
     log_path = os.path.join(folder, "modulator.log")
     start = time.monotonic()
     with open(log_path, "w") as handle:
@@ -98,9 +100,9 @@ def differential(vectors, name):
     return [p - n for p, n in zip(vectors[NODES.index(name + "p")], vectors[NODES.index(name + "n")])]
 
 
-def trajectory(time_s, vectors, vdd, cycles=CYCLES):
+def trajectory(time_s, vectors, vdd, cycles=CYCLES, chop=False):
     """Decisions by the cycle that uses them, v1 and v2 at the end of each phase 2 and held in the
-    phase 1 after it."""
+    phase 1 after it, and for a chopped run the chopper position in each cycle."""
     v1, v2 = differential(vectors, "v1"), differential(vectors, "v2")
     ends = [n * PERIOD_S for n in range(1, cycles + 1)]
     held = [(n + 0.5) * PERIOD_S for n in range(1, cycles)]
@@ -108,14 +110,15 @@ def trajectory(time_s, vectors, vdd, cycles=CYCLES):
                              [waveform.value_at(time_s, v1, t) for t in ends],
                              [waveform.value_at(time_s, v2, t) for t in ends],
                              [waveform.value_at(time_s, v1, t) for t in held],
-                             [waveform.value_at(time_s, v2, t) for t in held])
+                             [waveform.value_at(time_s, v2, t) for t in held],
+                             bitstream(time_s, vectors[NODES.index("cha")], vdd, cycles, name="CHA") if chop else None)
 
 
-def run(root, folder, header, cells, vdd, level):
-    """The bench at one input level in its own folder."""
+def run(root, folder, header, cells, vdd, level, chop=False):
+    """The bench at one input level and mode in its own folder."""
     os.makedirs(folder, exist_ok=True)
-    log, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level)
-    path = trajectory(time_s, vectors, vdd)
+    log, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level, chop=chop)
+    path = trajectory(time_s, vectors, vdd, chop=chop)
     return {"mean": window.mean(window.transistor(path.decisions)),
             "power_uw": -measured(log, "supply_avg") * vdd * 1e6,
             "errors": common_mode_errors(time_s, vectors, CYCLES * PERIOD_S - 0.05 * PERIOD_S),
@@ -207,6 +210,8 @@ def main(argv=None):
                         help="second input, run beside the first at the corners of --negative-corners")
     parser.add_argument("--negative-corners", default=",".join(NEGATIVE_CORNERS),
                         help="corners that also run the second input, comma-separated (default %(default)s)")
+    parser.add_argument("--chop-corners", default=",".join(CHOP_CORNERS),
+                        help="corners that also run the first level in chopped mode, comma-separated (default %(default)s)")
     parser.add_argument("--compare", metavar="RUN_FOLDER",
                         help="run the bench against its reference on the header and cells of a sign-off run")
     parser.add_argument("--merge-alone", action="store_true", help="with --compare, keep the options out of both")
@@ -227,43 +232,61 @@ def main(argv=None):
 
     try:
         folder, header, cells, vdd = blocks.signoff_environment()
-        levels = {"": args.level}
-        if os.environ["SIGNOFF_CORNER"] in args.negative_corners.split(","):
-            levels["_negative"] = args.negative_level
+        corner = os.environ["SIGNOFF_CORNER"]
+        runs = {"": (args.level, False)}
+        if corner in args.negative_corners.split(","):
+            runs["_negative"] = (args.negative_level, False)
+        chopped = corner in args.chop_corners.split(",")
+        if chopped:
+            runs["_chop"] = (args.level, True)
 
         # every transistor run starts at once, one ngspice thread each, beside the block runs
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels)) as pool:
-            jobs = {suffix: pool.submit(run, root, os.path.join(folder, f"level{level:+.3g}"), header, cells, vdd, level)
-                    for suffix, level in levels.items()}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            jobs = {suffix: pool.submit(run, root, os.path.join(folder, f"level{level:+.3g}{suffix}"), header,
+                                        cells, vdd, level, chop)
+                    for suffix, (level, chop) in runs.items()}
             # one block run at a time, since they end long before the transistor runs
-            parameters, summary = blocks.parameter_file(root, folder, header, cells, vdd, workers=1)
+            parameters, summary = blocks.parameter_file(root, folder, header, cells, vdd, workers=1,
+                                                        with_chop=chopped)
             image = model.compile_model(root, folder)
             results = {suffix: job.result() for suffix, job in jobs.items()}
 
         figures = {}
-        for suffix, level in levels.items():
+        for suffix, (level, chop) in runs.items():
             found = results[suffix]
-            predicted = model.mean_at_dc(root, folder, parameters, level, image)
+            where, used = folder, parameters
+            if chop:
+                # the chopped model takes the ripple and residual offset of the chopped offset bench
+                where = os.path.join(folder, "chop")
+                os.makedirs(where, exist_ok=True)
+                used = model.chopped_parameters(parameters, os.path.join(where, "model.params"),
+                                                summary["chop_ripple_v"], summary["chop_offset_v"])
+            predicted = model.mean_at_dc(root, where, used, level, image)
             figures.update({f"mean{suffix}": found["mean"], f"model_mean{suffix}": predicted,
                             f"mean_error{suffix}": abs(predicted - found["mean"]),
                             f"power_uw{suffix}": found["power_uw"], f"runtime_s{suffix}": found["runtime_s"],
                             f"timepoints{suffix}": found["timepoints"], f"iterations{suffix}": found["iterations"]})
             figures.update({f"cm_{name}_mv{suffix}": error * 1e3 for name, error in found["errors"].items()})
-            state = state_figures(image, folder, parameters, level, found["trajectory"], summary["b2_bare"])
+            state = state_figures(image, where, used, level, found["trajectory"], summary["b2_bare"])
             figures.update({f"{name}{suffix}": value for name, value in state.items()})
+        if chopped:
+            figures["chop_mean_deviation"] = abs(figures["mean_chop"] - args.level / model.FULL_SCALE_V)
+            figures["chop_iterations_ratio"] = figures["iterations_chop"] / figures["iterations"]
+            figures["chop_ripple_mv"] = summary["chop_ripple_v"] * 1e3
+            figures["chop_offset_uv"] = summary["chop_offset_v"] * 1e6
     except (KeyError, OSError, ValueError, RunError, waveform.WaveformError, netlist.NetlistError, blocks.BlockError,
-            model.ModelError) as error:
+            model.ModelError, states.StateError) as error:
         print(f"modulator: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     status = 0
-    for suffix in levels:
+    for suffix, (level, chop) in runs.items():
         name, error = worst(results[suffix]["errors"])
         if error > COMMON_MODE_LIMIT_V:
             print(f"modulator: common mode {name} is {error * 1e3:.1f} mV off at the end of the run at "
-                  f"{levels[suffix]:+g} V", file=sys.stderr)
+                  f"{level:+g} V{' chopped' if chop else ''}", file=sys.stderr)
             status = 1
     return status
 

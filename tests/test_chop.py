@@ -75,6 +75,20 @@ def test_ripple_alternates_v1_at_half_the_clock(image, tmp_path, chop_next):
                                   abs=1e-12)
 
 
+def test_swap_moves_the_gate_charge_of_the_amplifier_input(image, tmp_path):
+    # a linear amplifier of gain 1000 and no loop: each swap takes 2 parasitic1 v1 / 1000 off v1
+    gain, parasitic = 1000.0, 0.25
+    loop = {"a1": 0.0, "r1": 0.0, "a2": 0.0, "b2": 0.0, "parasitic1": parasitic, "chop": 1}
+    path = tmp_path / "leak.params"
+    lines = [f"{key} 0 {value!r}\n" for key, value in loop.items()]
+    lines += [f"error1 {k} {(-0.8 + 0.05 * k) / gain!r}\n" for k in range(33)]
+    path.write_text("".join(lines))
+    updates = model.from_state(image, str(tmp_path), "leak", str(path), (0.2, 0.0, 1, 1), 3, 0.0)
+    held = [row[2] for row in updates]
+    for before, after in zip(held, held[1:]):
+        assert after == pytest.approx(before * (1 - 2 * parasitic / gain), rel=1e-9)
+
+
 def test_chopped_start_needs_the_chopper_position(image, tmp_path):
     with pytest.raises(model.ModelError):
         trace(image, tmp_path, "unknown", {"chop": 1, "chop_ripple": RIPPLE_V}, (0.0, 0.0, 1))
