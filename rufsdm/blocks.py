@@ -18,6 +18,8 @@ TABLE_STEP_V = 0.05
 TABLE_POINTS = 33
 CLIP_GAIN_SHARE = 0.1
 BLOCK_WORKERS = 3
+# a CHOP rise after the chopped offset bench has ended, which holds the choppers through
+CHOP_NEVER = "1"
 # transient block benches that run on the merged cells
 MERGED_BENCHES = ("model_gain1", "model_gain2", "model_settling")
 
@@ -82,11 +84,17 @@ def deck_text(bench_path, header, netlist):
     return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
 
 
-def simulate(root, folder, name, header, netlist):
-    """Run bench/NAME.sp with the corner's header and cells in folder; return its log."""
+def simulate(root, folder, name, header, netlist, bench=None, parameters=None):
+    """Run bench/NAME.sp (or bench/BENCH.sp as NAME) with the corner's header and cells in folder,
+    with its .param values replaced by those given; return its log."""
     path = os.path.join(folder, f"{name}.sp")
+    text = deck_text(os.path.join(root, "bench", f"{bench or name}.sp"), header, netlist)
+    for key, value in (parameters or {}).items():
+        text, count = re.subn(rf"^(\.param\b.*\s){key}=\S+", rf"\g<1>{key}={value}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise BlockError(f"{bench or name}: .param {key} set {count} times, not once")
     with open(path, "w") as handle:
-        handle.write(deck_text(os.path.join(root, "bench", f"{name}.sp"), header, netlist))
+        handle.write(text)
     log_path = os.path.join(folder, f"{name}.log")
     with open(log_path, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -403,12 +411,14 @@ def harmonic_figure(coefficient, error, power):
 
 # all block runs of one corner
 
-def measure(root, folder, header, netlist, vdd, with_transfer=False, workers=BLOCK_WORKERS):
+def measure(root, folder, header, netlist, vdd, with_transfer=False, workers=BLOCK_WORKERS, with_chop=False):
     """Run the block benches in folder and return the model's parameters and a summary.
 
     The static transfer is measured only when asked for (the model bench). The modulator bench's
     agreement runs at +0.2 and -0.35 V leave it out: c3 x^2 was under 2e-5 at tt, far below one
-    decision in 180.
+    decision in 180. The chopped offset bench runs, chopped and with CHOP held low, only for the
+    modulator bench's chopped run: chopping adds its fs/2 ripple and changes the input-referred
+    offset by the difference of the two, while the block fits hold the unchopped offset.
     """
     # the block benches write files of their own names, so they run side by side
     names = ["model_gain1", "model_gain2", "model_settling", "noise", "comparator_offset"]
@@ -421,6 +431,10 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False, workers=BLO
     cells = {name: merged if name in MERGED_BENCHES else netlist for name in names}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {name: pool.submit(simulate, root, folder, name, header, cells[name]) for name in names}
+        if with_chop:
+            jobs["chop_offset"] = pool.submit(simulate, root, folder, "chop_offset", header, netlist)
+            jobs["chop_offset_low"] = pool.submit(simulate, root, folder, "chop_offset_low", header, netlist,
+                                                  "chop_offset", {"chop_rise": CHOP_NEVER})
         logs = {name: job.result() for name, job in jobs.items()}
 
     gains = {which: gain_points(logs[f"model_gain{which}"]) for which in (1, 2)}
@@ -487,6 +501,11 @@ def measure(root, folder, header, netlist, vdd, with_transfer=False, workers=BLO
                         "transfer_hd2_resolved": int(resolved2), "transfer_hd3_dbc": hd3,
                         "transfer_hd3_resolved": int(resolved3), "transfer_residual_uv": transfer["residual_uv"],
                         "transfer_zero_spread_uv": transfer["zero_spread_uv"]})
+    if with_chop:
+        chopped, low = logs["chop_offset"], logs["chop_offset_low"]
+        # the bench's ripple is the crossed cycles' displacement, the model's the through cycles'
+        summary["chop_ripple_v"] = -printed(chopped, "ripple_mv") * 1e-3
+        summary["chop_offset_v"] = (printed(chopped, "offset_uv") - printed(low, "offset_uv")) * 1e-6
     return parameters, summary
 
 
@@ -496,9 +515,9 @@ def signoff_environment():
             float(os.environ["SIGNOFF_VDD"]))
 
 
-def parameter_file(root, folder, header, netlist, vdd, with_transfer=False, workers=BLOCK_WORKERS):
+def parameter_file(root, folder, header, netlist, vdd, with_transfer=False, workers=BLOCK_WORKERS, with_chop=False):
     """Block runs in folder, and the model's parameter file that they give."""
-    parameters, summary = measure(root, folder, header, netlist, vdd, with_transfer, workers)
+    parameters, summary = measure(root, folder, header, netlist, vdd, with_transfer, workers, with_chop)
     path = os.path.join(folder, "model.params")
     write_parameters(path, parameters)
     return path, summary
