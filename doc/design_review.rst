@@ -8,8 +8,8 @@ which were checked on the circuit or entered as rules for the parts not yet buil
 the first transistor-level circuit, its CI run and its modulator waveforms added R11 to R13. A
 reading of the model, the decimator and the drawn core, with a CI run of commit 976e33b on
 another machine of the same kind, added R14 to R19; R18 and the drawn part of R19 wait for the
-chopped first stage, which redraws the first integrator, and stand on signoff/pending. R20 to R24
-come from a reading of the chopped first stage's plan and are taken up with that stage. A reading
+first integrator to be redrawn, and stand on signoff/pending. R20 to R24 come from a reading of
+the chopped first stage's plan and are covered by the rows of the chopped mode. A reading
 of the faster modulator deck and the model's static transfer, with a clean-clone CI run of commit
 3b71f5e and four transistor runs at inputs that the project had not used, added R25 to R32.
 
@@ -205,6 +205,51 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
        drawn integrator1 comes with the chopped first stage.
      - int1_loop and noise with the estimate (CI run of commit 0bc6dac: phase margin 72.1 to
        75.6 degrees, thermal noise 14.7 to 17.1 uV); the drawn cell is open on signoff/pending
+   * - R20
+     - The plan called the chopped residual offset second order. A gate that floats with part of
+       its switch's channel charge when one chopper phase falls is joined to the other virtual
+       ground by the next, so each period pumps a first-order charge difference, about
+       0.71 Cox Avt sqrt(WL)/Cs1 one sigma (6 uV at 0.2 um, 13 uV at 1 um); 12.5 aF of unequal
+       coupling of a gate wire to the two phases adds 20 uV.
+     - serious
+     - The input chopper is four 0.5 um by 0.13 um NMOS switches at VCMI, sized on that offset, its
+       pole with the pair's gates inside the loop and its noise together (design note: chopper
+       switch sizes). The choppers swap after the phase-1 transients have settled (design note:
+       chopper swap in the phase-1 transients). The drawn choppers with equal coupling come with
+       the redrawn first integrator.
+     - rows chop_offset (30 samples at tt) and chop_resolution
+   * - R21
+     - The margin budget counted only the input chopper. The output chopper is a transmission gate
+       near VCMO, where it is weakest, and at 50 kohm it would cost 11.7 degrees, in both modes.
+     - serious
+     - The output chopper is at most 10 kohm at ss_cold and 1.08 V (bench/chopper_ron.sp), from
+       single fingers of at most 10 um, and int1_loop runs in both chopper states, its locked
+       margin rows judging the lower.
+     - rows int1_phase_margin and int1_cm_phase_margin (both states), chop_loop
+   * - R22
+     - The run-time budget of the chopped transistor modulator was a quarter of what was measured,
+       and the 30 chopped offset samples were not counted.
+     - serious
+     - The chopped transistor run is at tt only, in the first wave beside the other two tt runs,
+       each on one thread; the mismatch samples run in parallel. Block runs of the model and the
+       common-mode start-up bench take the merged cells.
+     - modulator.runtime_s_chop and iterations_chop; row chop_modulator_iterations; CI time on
+       signoff/pending while it exceeds 30 minutes
+   * - R23
+     - A chopped SNDR budget of 79 dB at tt had no margin over 78.4 to 79.2 dB less 0.6 dB for
+       finite gain.
+     - moderate
+     - The chopped SNDR row is 78 dB at tt, at least the unchopped mode's 76 dB, and SNDR and
+       dynamic range are printed at every corner.
+     - rows chop_sndr, chop_sndr_corners and chop_dynamic_range (model bench)
+   * - R24
+     - The plan's fs/2 ripple, a1 (1 + Cin/Cs1) Vos, was wrong: each swap flips the virtual ground
+       by 2 Vos while Ci1 holds its charge, so v1 follows it.
+     - moderate
+     - The model adds plus or minus the ripple to v1 at each swap, and also moves the gate charge
+       of the amplifier's input onto Ci1 at each swap. The modulator bench takes the ripple and the
+       change of offset from the chopped offset bench at its corner.
+     - rows chop_agreement, chop_states_v1, chop_states_v2 and chop_states_flip; chop_ripple
    * - R25
      - `.ci/run` took 3225 s on a clean clone: the -0.35 V transistor run was queued last by its
        row and ran alone at the end, the model bench ran its block runs one after another, and
