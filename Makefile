@@ -5,7 +5,7 @@ CS ?= 1p
 LEVEL ?= 0.2
 MERGE_ALONE ?=
 CONFIG = signoff/rufsdm.toml
-BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockgen_tr comparator_tr offset comparator_offset modulator
+BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockgen_tr comparator_tr offset comparator_offset chop_offset chop_resolution chop_mode modulator
 CROSSING_BENCHES = ota_ac int1_loop int2_loop bias_start cmfb_start noise clockgen_tr comparator_tr
 
 # a bare process letter picks the locked corner of that process

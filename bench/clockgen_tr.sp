@@ -7,8 +7,14 @@ vsupply VDD 0 {vdd}
 vclock CLKSRC 0 pulse(0 {vdd} {period/2} 5n 5n {period/2-5n} {period})
 rclock CLKSRC CLK 1k
 
+* chop low to 1.25 periods, high to 7.75, then low again
+* It falls in phase 1 after an odd count of swaps, so that the reset swaps the choppers back
+* outside the clocked timing.
+vchop CHOPSRC 0 pwl(0 0 {1.25*period} 0 {1.25*period+5n} {vdd} {7.75*period} {vdd} {7.75*period+5n} 0)
+rchop CHOPSRC CHOP 1k
+
 * clock generator
-xclockgen VDD 0 CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE clockgen
+xclockgen VDD 0 CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE CHOP CHA CHAB CHB CHBB clockgen
 
 * switch gate loads
 cphi1 PHI1 0 120f
@@ -21,6 +27,12 @@ cdacp DACP 0 60f
 cdacpb DACPB 0 60f
 cdacn DACN 0 60f
 cdacnb DACNB 0 60f
+
+* chopper gate loads, the gate charge of both choppers over the supply
+ccha CHA 0 15f
+cchab CHAB 0 30f
+cchb CHB 0 15f
+cchbb CHBB 0 30f
 
 * comparator on a slow differential sine, ota-like source
 vcommon CM 0 {vdd/2}
@@ -41,7 +53,8 @@ xloadbsb BSBLOAD BSB VDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(VDD) v(PHI1) v(PHI1B) v(PHI1E) v(PHI2) v(PHI2B) v(PHI2E) v(DACP) v(DACN) v(STROBE) v(BS)
-tran 5n 23.4375u
+save v(CHOP) v(CHA) v(CHAB) v(CHB) v(CHBB)
+tran 5n 35.15625u
 
 let period = 3.90625u
 let vhalf = v(VDD)[0]/2
@@ -219,6 +232,115 @@ if valid
   echo "dac_glitches = $&glitches"
 else
   echo "a measure failed, no figures"
+end
+
+* chopper phases, swapped as phase 1 starts in cycles 1 to 7 while chop is high
+* Each swap is timed at half supply on all four lines: the off side is the old phase falling and its
+* complement rising, the on side the new phase rising and its complement falling.
+let chop_valid = 1
+let chop_gap_min = 1
+let chop_after_min = 1
+let chop_end_max = -1
+let chop_before_min = 1
+let k = 1
+while k < 9
+  let ta = -1
+  let tab = -1
+  let tb = -1
+  let tbb = -1
+  if k < 8
+    * clocked swap, in which cha falls in the odd cycles
+    let tstart = (k + 0.5)*period - 0.2u
+    let t2e = -1
+    let t1e = -1
+    let t1end = -1
+    meas tran t2e when v(PHI2E)=$&vhalf fall=1 td=$&tstart > /dev/null
+    meas tran t1e when v(PHI1E)=$&vhalf rise=1 td=$&tstart > /dev/null
+    meas tran t1end when v(PHI1E)=$&vhalf fall=1 td=$&tstart > /dev/null
+  else
+    * the reset's swap back, when chop falls in phase 1
+    let tstart = 7.75*period
+    let t2e = 0
+    let t1e = 0
+    let t1end = 0
+  end
+  meas tran ta when v(CHA)=$&vhalf cross=1 td=$&tstart > /dev/null
+  meas tran tab when v(CHAB)=$&vhalf cross=1 td=$&tstart > /dev/null
+  meas tran tb when v(CHB)=$&vhalf cross=1 td=$&tstart > /dev/null
+  meas tran tbb when v(CHBB)=$&vhalf cross=1 td=$&tstart > /dev/null
+  if (ta lt 0) | (tab lt 0) | (tb lt 0) | (tbb lt 0) | (t2e lt 0) | (t1e lt 0) | (t1end lt 0)
+    let chop_valid = 0
+  end
+  if k % 2 = 0
+    let off_last = tb
+    if tbb gt off_last
+      let off_last = tbb
+    end
+    let on_first = ta
+    if tab lt on_first
+      let on_first = tab
+    end
+  else
+    let off_last = ta
+    if tab gt off_last
+      let off_last = tab
+    end
+    let on_first = tb
+    if tbb lt on_first
+      let on_first = tbb
+    end
+  end
+  let first_edge = ta
+  let last_edge = ta
+  foreach edge tab tb tbb
+    if $edge lt first_edge
+      let first_edge = $edge
+    end
+    if $edge gt last_edge
+      let last_edge = $edge
+    end
+  end
+  if on_first - off_last lt chop_gap_min
+    let chop_gap_min = on_first - off_last
+  end
+  if k < 8
+    if first_edge - t2e lt chop_after_min
+      let chop_after_min = first_edge - t2e
+    end
+    if last_edge - t1e gt chop_end_max
+      let chop_end_max = last_edge - t1e
+    end
+    if t1end - last_edge lt chop_before_min
+      let chop_before_min = t1end - last_edge
+    end
+  end
+  let k = k + 1
+end
+
+* any time that both sides conduct, and the levels while chop is low
+let side_a = (v(CHA) gt vhalf) | (v(CHAB) lt vhalf)
+let side_b = (v(CHB) gt vhalf) | (v(CHBB) lt vhalf)
+let both = side_a & side_b
+let points = length(both)
+let chop_overlaps = floor(mean(both[1,points-1] gt both[0,points-2])*(points-1) + 0.5) + both[0]
+let chop_low = (time lt 1.25*period) | (time gt 8.25*period)
+let cha_low_min = vecmin(v(CHA) + 10*(1 - chop_low))
+let chb_low_max = vecmax(v(CHB)*chop_low)
+
+if chop_valid
+  let chop_gap_ns = chop_gap_min*1e9
+  let chop_after_ns = chop_after_min*1e9
+  let chop_end_ns = chop_end_max*1e9
+  let chop_before_ns = chop_before_min*1e9
+  echo "chop_nonoverlap_ns = $&chop_gap_ns"
+  echo "chop_after_phi2e_ns = $&chop_after_ns"
+  echo "chop_swap_end_ns = $&chop_end_ns"
+  echo "chop_before_phi1_end_ns = $&chop_before_ns"
+  echo "chop_overlaps = $&chop_overlaps"
+  echo "chop_low_cha_min_v = $&cha_low_min"
+  echo "chop_low_chb_max_v = $&chb_low_max"
+else
+  echo "a chopper measure failed, no chopper figures"
 end
 .endc
 .end

@@ -21,9 +21,13 @@ rclk ck clk 1k
 vbs bss 0 pulse(0 {vdd} 20n 2n 2n 3.88425u 7.8125u)
 rbs bss bs 1k
 
+* chopper off, held through
+vchop chops 0 0
+rchop chops chop 1k
+
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
-xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe clockgen
-xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb integrator1
+xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe chop cha chab chb chbb clockgen
+xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb cha chab chb chbb integrator1
 xint2 vdd 0 v1p v1n refp refn vcmi vcmo ib2 vg2p vg2n cmc2 v2p v2n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb integrator2
 xcmp vdd 0 v2p v2n strobe bsc bscb comparator
 
@@ -49,6 +53,7 @@ bhold10 cmc2 0 i=v(hold)*(v(cmc2)-v(rail))*0.1
 * reach of .ic, so the hold charges them in the first nanoseconds and the start
 * is judged at release.
 .ic v(v1p)={high*vdd} v(v1n)={high*vdd} v(vg1p)={high*vdd} v(vg1n)={high*vdd} v(cmc1)={high*vdd}
+.ic v(xint1.ap)={high*vdd} v(xint1.an)={high*vdd} v(xint1.gp)={high*vdd} v(xint1.gn)={high*vdd}
 .ic v(v2p)={high*vdd} v(v2n)={high*vdd} v(vg2p)={high*vdd} v(vg2n)={high*vdd} v(cmc2)={high*vdd}
 
 * supply, references and the divider with its capacitor plates
@@ -61,6 +66,10 @@ bhold10 cmc2 0 i=v(hold)*(v(cmc2)-v(rail))*0.1
 .ic v(xclk.slow2)=0 v(xclk.sharp2)={vdd} v(phi2)=0 v(phi2b)={vdd}
 .ic v(xclk.ramp1)=0 v(xclk.ramp2)=0
 .ic v(xclk.bsi)={vdd} v(dacpb)={vdd} v(dacp)=0 v(dacnb)={vdd} v(dacn)=0
+
+* divider in reset, choppers through
+.ic v(chop)=0 v(xclk.swap)=0 v(xclk.swapb)={vdd} v(xclk.chai)={vdd} v(xclk.chal)={vdd} v(xclk.chbi)=0 v(xclk.chbl)=0
+.ic v(cha)={vdd} v(chab)=0 v(chb)=0 v(chbb)={vdd}
 .ic v(xcmp.outp)={vdd} v(xcmp.outn)={vdd} v(xcmp.drainp)={vdd} v(xcmp.drainn)={vdd} v(bsc)=0 v(bscb)={vdd}
 
 .control

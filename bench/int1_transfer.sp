@@ -46,9 +46,13 @@ vbs bss 0 pwl(0 {vdd}
 + 144.55125u 0 144.55325u {vdd} 148.4575u {vdd} 148.4595u 0)
 rbs bss bs 1k noisy=0
 
+* chopper off, held through
+vchop chops 0 0
+rchop chops chop 1k noisy=0
+
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
-xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe clockgen
-xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb integrator1
+xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe chop cha chab chb chbb clockgen
+xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb cha chab chb chbb integrator1
 
 * the second integrator's sampling branch as the load on v1
 vlp v1p lp 0
@@ -72,11 +76,14 @@ bhold4 vg1n 0 i=v(holdvg)*(v(vg1n)-v(vcmi))*0.1
 .ic v(vdd)={vdd} v(inp)=0.6 v(inn)=0.6 v(refp)=0.85 v(refn)=0.35
 .ic v(vcmo)={vdd/2} v(xbias.xc2.1)={vdd/2} v(vcmi)={vdd/4} v(xbias.xc1.1)={vdd/4}
 .ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(vg1p)={vdd/4} v(vg1n)={vdd/4} v(cmc1)={vdd/4}
+.ic v(xint1.ap)={vdd/2} v(xint1.an)={vdd/2} v(xint1.gp)={vdd/4} v(xint1.gn)={vdd/4}
 .ic v(xclk.clkb)={vdd} v(phi1e)=0 v(phi2e)=0 v(xclk.late1)={vdd} v(xclk.late2)={vdd}
 .ic v(xclk.slow1)=0 v(xclk.sharp1)={vdd} v(phi1)=0 v(phi1b)={vdd} v(strobe)=0
 .ic v(xclk.slow2)=0 v(xclk.sharp2)={vdd} v(phi2)=0 v(phi2b)={vdd}
 .ic v(xclk.ramp1)=0 v(xclk.ramp2)=0
 .ic v(xclk.bsi)={vdd} v(dacpb)={vdd} v(dacp)=0 v(dacnb)={vdd} v(dacn)=0
+.ic v(chop)=0 v(xclk.swap)=0 v(xclk.swapb)={vdd} v(xclk.chai)={vdd} v(xclk.chal)={vdd} v(xclk.chbi)=0 v(xclk.chbl)=0
+.ic v(cha)={vdd} v(chab)=0 v(chb)=0 v(chbb)={vdd}
 
 .control
 set num_threads=1

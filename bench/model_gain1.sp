@@ -1,14 +1,15 @@
 first-integrator amplifier gain against output, loaded as in phase 2
 vdd vdd 0 {vdd}
 .include phases.inc
+.include chopper_phases.inc
 .include ../circuit/integrator1.sp
 ibias ib 0 1u
 
-* amplifier; its p-path virtual ground is the inverting input
-xota vdd 0 vgn vgp op on ib vcmo cmc phi1 phi1b phi2 phi2b ota
-xjoint 0 vgp vgn op on joint1
-vlp op lp 0
-vln on ln 0
+* amplifier between its choppers, held through, with the p-path virtual ground at its inverting input
+xchin 0 vgp vgn gp gn cha chb chopper_input
+xota vdd 0 gn gp op on ib vcmo cmc phi1 phi1b phi2 phi2b ota
+xchout vdd 0 op on lp ln cha chab chb chbb chopper_output
+xjoint 0 vgp vgn lp ln joint1
 
 * own network and the second integrator's sampling branch
 vinp sp 0 0.6

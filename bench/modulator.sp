@@ -37,19 +37,27 @@ crefn refn 0 20p
 vclk ck 0 pulse(0 {vdd} 0 2n 2n 1.951125u 3.90625u)
 rclk ck clk 1k noisy=0
 
-xdut vdd 0 clk inp inn refp refn bs rufsdm
+* mode input with the supply: chop = 0 holds the choppers through, 1 chops from power-up
+.param chop=$CHOP
+vchop chops 0 pwl(0 0 1u {chop*vdd})
+rchop chops chop 1k noisy=0
+
+xdut vdd 0 clk chop inp inn refp refn bs rufsdm
 xload bsload bs vdd 0 sg13g2_inv_1
 
 
 .control
 set num_threads=1
-save v(bs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo)
+save v(bs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo) v(xdut.cha)
 * 200 cycles on a grid of 64 points a cycle, which holds every phase end; power over cycles 21 to 200
-tran 61.03515625n 781.25u 0 40n uic
+* The step limit is 40 ns, and 20 ns chopped: at 40 ns the chopper divider missed toggles from
+* cycle 4 on and the run stopped with 'timestep too small' at the swap of cycle 17 (design note:
+* chopped modulator run).
+tran 61.03515625n 781.25u 0 $STEP uic
 * step counts, which unlike seconds do not depend on the machine
 rusage tranpoints traniter
 meas tran supply_avg avg i(vdd) from=78.125u to=781.25u
-linearize v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo)
-wrdata modulator_nodes.txt v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo)
+linearize v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo) v(xdut.cha)
+wrdata modulator_nodes.txt v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo) v(xdut.cha)
 .endc
 .end

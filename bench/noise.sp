@@ -1,6 +1,7 @@
 first integrator frozen in each phase, noise of the charge at the virtual ground
 vdd vdd 0 {vdd}
 .include phases.inc
+.include chopper_phases.inc
 .include ../circuit/integrator1.sp
 
 * input at the reference midpoint, 1 kohm per side, source noise not counted
@@ -10,11 +11,11 @@ rinp sp inp 1k noisy=0
 rinn sn inn 1k noisy=0
 ibias ib 0 1u
 
-* first integrator, the second one's sampling network as load
-xota vdd 0 vgn vgp op on ib vcmo cmc phi1 phi1b phi2 phi2b ota
-xjoint 0 vgp vgn op on joint1
-vlp op lp 0
-vln on ln 0
+* first integrator with both choppers held through, the second one's sampling network as load
+xchin 0 vgp vgn gp gn cha chb chopper_input
+xota vdd 0 gn gp op on ib vcmo cmc phi1 phi1b phi2 phi2b ota
+xchout vdd 0 op on lp ln cha chab chb chbb chopper_output
+xjoint 0 vgp vgn lp ln joint1
 xsc vdd 0 inp inn refp refn vcmi vgp vgn lp ln phi1 phi1b phi1e phi2e dacp dacpb dacn dacnb switchcap1
 .include next_sampling.inc
 
@@ -25,8 +26,8 @@ vhp nhp 0 dc 0 ac 1
 vhn nhn 0 dc 0
 
 * charge on the integrating capacitors, differential
-echp qp 0 op vgp 1
-echn qn 0 on vgn 1
+echp qp 0 lp vgp 1
+echn qn 0 ln vgn 1
 
 * frozen-phase dc paths
 .param rfreeze=10g
@@ -60,7 +61,7 @@ wrdata noise_phase2_input.txt inoise_spectrum
 * integrator never sees, so flicker is taken from the amplifier's own input-referred noise
 alter @chp[capacitance] = 1
 alter @chn[capacitance] = 1
-noise v(op,on) vhp dec 20 1 10g
+noise v(lp,ln) vhp dec 20 1 10g
 setplot previous
 wrdata noise_amplifier.txt inoise_spectrum
 echo "op_cm_error_mv = $&cm_error_max"

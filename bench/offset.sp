@@ -20,10 +20,14 @@ rclk ck clk 1k
 vbs bss 0 pulse(0 {vdd} 20n 2n 2n 3.88425u 7.8125u)
 rbs bss bs 1k
 
+* chopper off, held through
+vchop chops 0 0
+rchop chops chop 1k
+
 * second integrator as the load
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
-xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe clockgen
-xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb integrator1
+xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe chop cha chab chb chbb clockgen
+xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb cha chab chb chbb integrator1
 xint2 vdd 0 v1p v1n refp refn vcmi vcmo ib2 vg2p vg2n cmc2 v2p v2n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb integrator2
 
 * loop nodes held at their common modes for the first 0.5 us, while the bias starts
@@ -42,12 +46,15 @@ bhold8 vg2n 0 i=v(hold)*(v(vg2n)-v(vcmi))*0.1
 .ic v(vdd)={vdd} v(inp)=0.6 v(inn)=0.6 v(refp)=0.6 v(refn)=0.6
 .ic v(vcmo)={vdd/2} v(xbias.xc2.1)={vdd/2} v(vcmi)={vdd/4} v(xbias.xc1.1)={vdd/4}
 .ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(vg1p)={vdd/4} v(vg1n)={vdd/4} v(cmc1)={vdd/4}
+.ic v(xint1.ap)={vdd/2} v(xint1.an)={vdd/2} v(xint1.gp)={vdd/4} v(xint1.gn)={vdd/4}
 .ic v(v2p)={vdd/2} v(v2n)={vdd/2} v(vg2p)={vdd/4} v(vg2n)={vdd/4} v(cmc2)={vdd/4}
 .ic v(xclk.clkb)={vdd} v(phi1e)=0 v(phi2e)=0 v(xclk.late1)={vdd} v(xclk.late2)={vdd}
 .ic v(xclk.slow1)=0 v(xclk.sharp1)={vdd} v(phi1)=0 v(phi1b)={vdd} v(strobe)=0
 .ic v(xclk.slow2)=0 v(xclk.sharp2)={vdd} v(phi2)=0 v(phi2b)={vdd}
 .ic v(xclk.ramp1)=0 v(xclk.ramp2)=0
 .ic v(xclk.bsi)={vdd} v(dacpb)={vdd} v(dacp)=0 v(dacnb)={vdd} v(dacn)=0
+.ic v(chop)=0 v(xclk.swap)=0 v(xclk.swapb)={vdd} v(xclk.chai)={vdd} v(xclk.chal)={vdd} v(xclk.chbi)=0 v(xclk.chbl)=0
+.ic v(cha)={vdd} v(chab)=0 v(chb)=0 v(chbb)={vdd}
 
 .control
 set num_threads=1

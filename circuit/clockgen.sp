@@ -40,14 +40,23 @@ xdacnb DACNB PHI2 BSI VDD VSS sg13g2_nand2_1 ; as xdacpb
 xdacn DACN DACNB VDD VSS sg13g2_inv_1 ; as xdacp
 
 * chopper phases
-* The divider toggles as phi1e rises, after phi2e has fallen, so the choppers swap while the
-* virtual grounds see only ci1 and the input gates. While chop is low it is held reset, with cha
-* high and chb low.
-xdiv SWAP SWAPB PHI1E SWAPB CHOP VDD VSS sg13g2_dfrbp_1 ; divide by two
+* The divider is clocked about 220 ns after phi1e rises (185 to 260 ns over the corners). By then
+* the virtual grounds have settled from the phase-1 edges to within about 1 uV, and v1 still has
+* more than 1.6 us to settle again before cs2 samples it. While chop is low the divider is held
+* reset, with cha high and chb low, and the nand ignores the ramp.
+* Xfdiv kicks the ramp by about 0.27 V once the nand switches, so that the nand leaves its
+* high-gain region at once. A slow ramp there draws crossbar current, and it is where transient
+* runs have stopped with 'timestep too small'.
+xrdiv PHI1E DIVRAMP VSS rppd w=0.5u l=440u ; 229 kohm, swap delay with xcdiv
+xcdiv DIVRAMP VSS cap_cmim w=26u l=26u ; 1 pF
+xsdiv DIVB DIVRAMP PHI1E CHOP VDD VSS sg13g2_nand3_1 ; phi1e blocks it while the ramp falls
+xidiv DIVCLK DIVB VDD VSS sg13g2_inv_1 ; divider clock
+xfdiv DIVRAMP DIVCLK cap_cmim w=14u l=14u ; 0.3 pF, positive feedback
+xdiv SWAP SWAPB DIVCLK SWAPB CHOP VDD VSS sg13g2_dfrbp_1 ; divide by two
 xnora CHAI SWAP CHBL VDD VSS sg13g2_nor2_1 ; cha waits for chb to fall
 xnorb CHBI SWAPB CHAL VDD VSS sg13g2_nor2_1 ; chb waits for cha to fall
-xdela CHAL CHAI VDD VSS sg13g2_dlygate4sd3_1 ; non-overlap, so the choppers never join vgp and vgn
-xdelb CHBL CHBI VDD VSS sg13g2_dlygate4sd3_1 ; as xdela
+xdela CHAL CHA VDD VSS sg13g2_dlygate4sd3_1 ; non-overlap from the loaded line itself, so the choppers never join vgp and vgn
+xdelb CHBL CHB VDD VSS sg13g2_dlygate4sd3_1 ; as xdela
 xchab CHAB CHAI VDD VSS sg13g2_inv_2 ; output chopper pmos gates
 xcha CHA CHAB VDD VSS sg13g2_inv_2 ; both choppers' nmos gates
 xchbb CHBB CHBI VDD VSS sg13g2_inv_2 ; as xchab

@@ -11,7 +11,7 @@ xchout VDD VSS AP AN OUTP OUTN CHA CHAB CHB CHBB chopper_output
 
 * The ota and switchcap1 are drawn as two cells whose pins lie about 170 um apart, so the
 * wires between them are estimated until integrator1 is drawn as one cell. Benches that
-* split the integrator place this on the amplifier side of their break.
+* build the integrator from its parts place this on the same nodes, outside both choppers.
 .subckt joint1 VSS VGP VGN OUTP OUTN
 xwvgp VGP VSS cparasitic c=20f ; 170 um on metal3, about 0.1 fF/um with crossings
 xwvgn VGN VSS cparasitic c=20f ; as vgp

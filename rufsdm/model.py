@@ -168,13 +168,6 @@ def mean_at_dc(root, folder, parameters, level=AGREEMENT_DC_V, image=None, prefi
     return window.mean(window.model([int(value) for value in spectrum.read_bitstream(bits, cycles)]))
 
 
-def chopped_mean_at_dc(root, folder, parameters, ripple, residual, level=AGREEMENT_DC_V, image=None):
-    """Bitstream mean at a DC input in chopped mode, with the given ripple and residual offset."""
-    chopped = chopped_parameters(parameters, os.path.join(folder, f"chop_agreement_{level:+.3g}.params"),
-                                 ripple, residual)
-    return mean_at_dc(root, folder, chopped, level, image, prefix="chop_agreement")
-
-
 def chopped_figures(root, folder, parameters, amplifier):
     """Figures in both modes; the chopped runs take the amplifier's flicker folded about fs/2."""
     flicker = noise.chopped_flicker(*noise.read_spectrum(amplifier))

@@ -18,6 +18,9 @@ CYCLES = window.LAST_CYCLE
 NEGATIVE_LEVEL_V = -0.35
 NEGATIVE_CORNERS = ("tt",)
 CHOP_CORNERS = ("tt",)
+# transient step limits, unchopped and chopped
+STEP = "40n"
+CHOP_STEP = "20n"
 COMMON_MODE_LIMIT_V = 0.020
 NODES = ["bs", "v1p", "v1n", "vg1p", "vg1n", "v2p", "v2n", "vg2p", "vg2n", "vcmi", "vcmo", "cha"]
 
@@ -28,7 +31,8 @@ class RunError(RuntimeError):
 
 def build_deck(template, header, netlist, root, level, chop=False):
     return string.Template(template).substitute(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, ROOT=root,
-                                                LEVEL=f"{level:.6g}", CHOP=int(chop))
+                                                LEVEL=f"{level:.6g}", CHOP=int(chop),
+                                                STEP=CHOP_STEP if chop else STEP)
 
 
 def bitstream(time_s, bs, vdd, cycles=CYCLES, period=PERIOD_S, name="bitstream"):
@@ -242,7 +246,7 @@ def main(argv=None):
 
         # every transistor run starts at once, one ngspice thread each, beside the block runs
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-            jobs = {suffix: pool.submit(run, root, os.path.join(folder, f"level{level:+.3g}{suffix}"), header,
+            jobs = {suffix: pool.submit(run, root, os.path.join(folder, f"level{level:+.3g}{'_chop' if chop else ''}"), header,
                                         cells, vdd, level, chop)
                     for suffix, (level, chop) in runs.items()}
             # one block run at a time, since they end long before the transistor runs

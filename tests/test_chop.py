@@ -117,8 +117,10 @@ def test_residual_offset_moves_the_mean_and_the_ripple_does_not(image, tmp_path)
 
 def test_chopped_mean_at_dc(image, tmp_path):
     path = parameter_file(tmp_path, "ideal", {})
-    plain = model.chopped_mean_at_dc(ROOT, str(tmp_path), path, model.CHOP_RIPPLE_V, 0.0, image=image)
-    shifted = model.chopped_mean_at_dc(ROOT, str(tmp_path), path, model.CHOP_RIPPLE_V, 0.05, image=image)
+    plain = model.mean_at_dc(ROOT, str(tmp_path), model.chopped_parameters(
+        path, str(tmp_path / "plain.params"), model.CHOP_RIPPLE_V, 0.0), image=image, prefix="plain")
+    shifted = model.mean_at_dc(ROOT, str(tmp_path), model.chopped_parameters(
+        path, str(tmp_path / "shifted.params"), model.CHOP_RIPPLE_V, 0.05), image=image, prefix="shifted")
     assert plain == pytest.approx(0.4, abs=0.012)
     assert shifted == pytest.approx(0.5, abs=0.012)
 

@@ -69,7 +69,8 @@ def test_short_waveform_fails():
 
 def test_common_mode_errors():
     values = {"bs": 0.0, "v1p": 0.70, "v1n": 0.52, "vg1p": 0.31, "vg1n": 0.30,
-              "v2p": 0.60, "v2n": 0.56, "vg2p": 0.30, "vg2n": 0.30, "vcmi": 0.30, "vcmo": 0.60}
+              "v2p": 0.60, "v2n": 0.56, "vg2p": 0.30, "vg2n": 0.30, "vcmi": 0.30, "vcmo": 0.60,
+              "cha": 1.2}
     vectors = [[values[name]] * 2 for name in modulator.NODES]
     errors = modulator.common_mode_errors([0.0, 1.0], vectors, 0.5)
     assert errors["out1"] == pytest.approx(0.01)

@@ -7,15 +7,20 @@ modulator takes a 256 kHz clock and a 0.5 V differential reference, has a full s
 differential and an oversampling ratio of 128, and targets 76 dB of peak SNDR over a 1 kHz band.
 A sinc3 decimator by 128 follows it with 22-bit words at 2 kS/s.
 
+A static input, CHOP, chops the first amplifier at fs/2 for channels where electrode offset and
+drift below 1 Hz matter. With CHOP low the choppers stay in their through position and the
+modulator meets its specification as it does unchopped; with CHOP high the amplifier's offset and
+flicker are moved to fs/2, where the loop keeps them out of the band.
+
 The loop is two delaying integrators in cascade with distributed one-bit feedback (a1 = 1/5,
 a2 = 1/4). Both integrators use bottom-plate sampling, and their noise is counted as charge at the
 virtual ground: kT/C of each phase and the amplifier's noise are folded over the oversampling
 ratio, and that count sizes the 1 pF sampling capacitor.
 
 ```
- INP,INN --1k-- switchcap1 -- ota --v1-- switchcap2 -- ota --v2-- comparator --> BS
-                    ^  REFP, REFN, DAC phases            ^                 |
- CLK ---------------------------------- clockgen <--------------------- BS
+ INP,INN --1k-- switchcap1 -- chopper_input -- ota -- chopper_output --v1-- switchcap2 -- ota --v2-- comparator --> BS
+                    ^  REFP, REFN, DAC phases          ^ CHA, CHB          ^                              |
+ CLK, CHOP ------------------------------------------- clockgen <----------------------------------- BS
  bias --> IB1, IB2, VCMI = VDD/4, VCMO = VDD/2
 ```
 
@@ -40,11 +45,17 @@ Each leaf cell is one hand-written SPICE subcircuit in `circuit/`. `integrator1`
 | ota | VDD VSS INP INN OUTP OUTN IBIAS VCMO CMC PHI1 PHI1B PHI2 PHI2B | PMOS-input folded cascode, 10 uA, 160 um2 input devices, 8 um long sinks and sources, switched-capacitor CMFB, own cascode bias from IBIAS; drawn |
 | bias | VDD VSS IB1 IB2 VCMI VCMO | beta multiplier with rppd and start-up, 1 uA at tt, rppd divider with cap_cmim decoupling |
 | comparator | VDD VSS INP INN STROBE BS BSB | StrongARM latch with a NAND SR latch |
-| clockgen | VDD VSS CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE | non-overlap latch, RC early phases, DAC gating, kit standard cells |
+| clockgen | VDD VSS CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE CHOP CHA CHAB CHB CHBB | non-overlap latch, RC early phases, DAC gating, and the chopper phases: a divide-by-two clocked about 220 ns after PHI1E rises, held reset while CHOP is low, with non-overlapping CHA and CHB; kit standard cells |
+| chopper_input | VSS AP AN BP BN CHA CHB | four 0.5 um NMOS switches at VCMI between the virtual grounds and the input pair's gates, through on CHA, crossed on CHB |
+| chopper_output | VDD VSS AP AN BP BN CHA CHAB CHB CHBB | four transmission gates between the amplifier's outputs and v1, at most 10 kohm at ss_cold |
 | switchcap1 | VDD VSS INP INN REFP REFN VCMI VGP VGN OUTP OUTN PHI1 PHI1B PHI1E PHI2E DACP DACPB DACN DACNB | input and DAC transmission gates, virtual-ground switches, Cs1 1.0 pF and Ci1 5.0 pF from 0.5 pF cap_cmim units; drawn |
 | switchcap2 | as switchcap1, with VCMO, PHI2 and PHI2B | v1 gates, Cs2 250 fF with bottom plates to VCMO in phase 2, Cd2 100 fF, Ci2 1.0 pF, 0.3 pF output load |
-| rufsdm | VDD VSS CLK INP INN REFP REFN BS | the modulator |
+| rufsdm | VDD VSS CLK CHOP INP INN REFP REFN BS | the modulator; CHOP high chops the first amplifier |
 | sinc3 (rtl/sinc3.sv) | clk rst_n bs data[21:0] valid | decimator, SystemVerilog |
+
+CHOP is a static logic input. Both choppers take the same phases, and swap once a cycle in phase 1,
+after the phase-1 transients of the virtual grounds have settled and long before Cs2 samples v1.
+The CMFB inside the ota senses the amplifier's own outputs, inside the choppers.
 
 Phase 1 is while CLK is high and phase 2 while it is low. The comparator decides when STROBE rises
 at the start of phase 1, and both integrators take the decision in phase 2. BS high means a
@@ -108,7 +119,10 @@ In chopped mode (chop = 1) the choppers swap as phase 1 starts, after the phase-
 the comparator decides. Ci1 holds its charge while the amplifier's offset changes sign, so v1
 crosses to the other side of its unchopped path: it lies chop_ripple above that path in the
 through position and chop_ripple below it in the crossed one, and it alternates by twice
-chop_ripple at fs/2. The residual chopped offset, chop_offset, is added to every sampled input.
+chop_ripple at fs/2. At each swap the input gates also cross to the other virtual ground holding
+the amplifier's input, whose sign at the gates the swap reverses, so twice that charge, with
+parasitic1 standing for the gates, moves onto Ci1; v1 loses about 2 parasitic1/A of itself a cycle.
+The residual chopped offset, chop_offset, is added to every sampled input.
 The divider's reset leaves the choppers through, so the first swap after reset crosses them. A
 run started from a state in chopped mode must also be given the position that its next swap gives
 (+chop_next=1 for through, -1 for crossed), and v1_start is then taken to lie on the side of the
@@ -132,9 +146,10 @@ because the ripple is the amplifier's own offset swapped, and chop_offset = 60 u
 the chopped offset budget of 20 uV. In place of the flicker parameter they take the chopped flicker
 (chop_flicker_uv below), which the bench prints with the ripple and residual that it used.
 `python3 -m rufsdm.model figures --params P --amplifier A --out D` gives the same figures from the
-parameter file and amplifier density of an earlier run, without block runs. For the modulator
-bench, `rufsdm.model.chopped_mean_at_dc` gives the model's bitstream mean at a DC input over the
-agreement window in chopped mode with a given ripple and residual.
+parameter file and amplifier density of an earlier run, without block runs. The modulator bench's
+chopped run at tt takes its ripple and residual from the chopped offset bench at its corner, run as
+a block run chopped and with CHOP held low: the ripple is that of the chopped run, and the residual
+is the chopped offset less the unchopped one, since the block fits already hold the latter.
 
 The noise bench's post-processing also prints chop_flicker_uv, an estimate of the in-band flicker
 with the first amplifier chopped at 128 kHz. The amplifier's input-referred density, less its
