@@ -1,6 +1,8 @@
 * input-referred drift and fs/2 ripple of the chopped first integrator, inside the deck's .control
 * leaves offset (uV) and ripple (mV, the crossed cycles' displacement)
-tran 15.625n 25.3u 0 20n uic
+* step limit 10 ns, because with 20 ns some runs stopped with 'timestep too small' where the nand
+* of the divider clock switches (design note: chopper swap after the phase-1 transients)
+tran 15.625n 25.3u 0 10n uic
 
 * A run stopped by the step control still fills the grid below with zeros, so its last time
 * point is checked first.

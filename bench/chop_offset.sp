@@ -1,5 +1,5 @@
 chopped first integrator with clock generator and bias, inputs at the common mode, 7 cycles
-.param level=0 chop_rise=0.2u v1_start=0 v2_start=0
+.param level=0 chop_rise=2.9u v1_start=0 v2_start=0
 .include chop_stage.inc
 
 .control

@@ -16,16 +16,18 @@ crefp refp 0 20p
 crefn refn 0 20p
 
 * clock, high in phase 1, and a bitstream that alternates as for a zero input
-* Both bitstream edges come 20 ns after the clock edge, after phi2 has fallen. A falling edge at
-* the clock edge itself switches the dac lines before phi2e opens, and that charge set the offset
-* by one bitstream phase and not the other.
+* Both bitstream edges come 20 ns after the clock edge, once phi2 has fallen. A falling edge at the
+* clock edge itself switched the dac lines before phi2e opened, in one bitstream phase only, and
+* moved the measured offset by about 75 uV.
 vclk ck 0 pulse(0 {vdd} 0 2n 2n 1.951125u 3.90625u)
 rclk ck clk 1k
 vbs bss 0 pulse(0 {vdd} 20n 2n 2n 3.90225u 7.8125u)
 rbs bss bs 1k
 
 * mode input
-* Chop starts low, so the divider leaves reset at a known state, with the choppers through.
+* Chop starts low, so the divider leaves reset at a known state, with the choppers through. The
+* decks raise it in phase 2, while the divider clock is low, so that the release from reset
+* never meets a clock edge.
 vchop chs 0 pwl(0 0 {chop_rise} 0 {chop_rise + 2n} {vdd})
 rchop chs chop 1k
 

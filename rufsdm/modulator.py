@@ -121,7 +121,8 @@ def trajectory(time_s, vectors, vdd, cycles=CYCLES, chop=False):
 def run(root, folder, header, cells, vdd, level, chop=False):
     """The bench at one input level and mode in its own folder."""
     os.makedirs(folder, exist_ok=True)
-    log, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level, chop=chop)
+    # the chopped run keeps ngspice's own charge floor, under which the divider's flip-flop resolves
+    log, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level, options=not chop, chop=chop)
     path = trajectory(time_s, vectors, vdd, chop=chop)
     return {"mean": window.mean(window.transistor(path.decisions)),
             "power_uw": -measured(log, "supply_avg") * vdd * 1e6,
@@ -253,7 +254,16 @@ def main(argv=None):
             parameters, summary = blocks.parameter_file(root, folder, header, cells, vdd, workers=1,
                                                         with_chop=chopped)
             image = model.compile_model(root, folder)
-            results = {suffix: job.result() for suffix, job in jobs.items()}
+            results = {}
+            for suffix, job in jobs.items():
+                try:
+                    results[suffix] = job.result()
+                except RunError as error:
+                    # a failed chopped run leaves its rows unmeasured and the unchopped rows standing
+                    if not runs[suffix][1]:
+                        raise
+                    print(f"modulator: chopped run: {error}", file=sys.stderr)
+            runs = {suffix: runs[suffix] for suffix in results}
 
         figures = {}
         for suffix, (level, chop) in runs.items():
@@ -273,7 +283,7 @@ def main(argv=None):
             figures.update({f"cm_{name}_mv{suffix}": error * 1e3 for name, error in found["errors"].items()})
             state = state_figures(image, where, used, level, found["trajectory"], summary["b2_bare"])
             figures.update({f"{name}{suffix}": value for name, value in state.items()})
-        if chopped:
+        if "_chop" in runs:
             figures["chop_mean_deviation"] = abs(figures["mean_chop"] - args.level / model.FULL_SCALE_V)
             figures["chop_iterations_ratio"] = figures["iterations_chop"] / figures["iterations"]
             figures["chop_ripple_mv"] = summary["chop_ripple_v"] * 1e3

@@ -169,3 +169,12 @@ def test_trajectory_reads_phase_ends_and_held_values():
     assert path.v1_end == pytest.approx([8e-3, 16e-3, 24e-3, 32e-3])
     assert path.v1_held == pytest.approx([12e-3, 20e-3, 28e-3])
     assert path.v2_end == pytest.approx([-8e-3, -16e-3, -24e-3, -32e-3])
+
+
+def test_chopped_trajectory_reads_the_chopper_position():
+    cycles = 4
+    time_s = [k * PERIOD / 8 for k in range(8 * cycles + 1)]
+    vectors = [[VDD] * len(time_s)] + [[0.0] * len(time_s) for _ in modulator.NODES[1:]]
+    vectors[modulator.NODES.index("cha")] = [0.0 if (k // 8) in (1, 2) else VDD for k in range(len(time_s))]
+    assert modulator.trajectory(time_s, vectors, VDD, cycles).chop is None
+    assert modulator.trajectory(time_s, vectors, VDD, cycles, chop=True).chop == [1, -1, -1, 1]
