@@ -21,6 +21,8 @@ CHOP_CORNERS = ("tt",)
 # transient step limits, unchopped and chopped
 STEP = "40n"
 CHOP_STEP = "20n"
+# the chopped run's own time limit, so that the bench's limit still leaves the unchopped rows
+CHOP_TIMEOUT_S = 2100
 COMMON_MODE_LIMIT_V = 0.020
 NODES = ["bs", "v1p", "v1n", "vg1p", "vg1n", "v2p", "v2n", "vg2p", "vg2n", "vcmi", "vcmo", "cha"]
 
@@ -87,8 +89,12 @@ def simulate(root, folder, header, cells, level, options=True, merge=True, chop=
         handle.write(build_deck(template, header, cells, root, level, chop))
     log_path = os.path.join(folder, "modulator.log")
     start = time.monotonic()
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    try:
+        with open(log_path, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=CHOP_TIMEOUT_S if chop else None)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"stopped after {CHOP_TIMEOUT_S} s, see {log_path}") from None
     runtime = time.monotonic() - start
     with open(log_path) as handle:
         log = handle.read()
