@@ -217,7 +217,8 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
        switch sizes). The choppers swap after the phase-1 transients have settled (design note:
        chopper swap in the phase-1 transients). The drawn choppers with equal coupling come with
        the redrawn first integrator.
-     - rows chop_offset (30 samples at tt) and chop_resolution
+     - rows chop_offset (30 samples at tt) and chop_resolution; CI run of ae6fcbd: 36.0 uV one
+       sigma over 26 samples, unmet and on signoff/pending, and 0.10 uV of resolution error at tt
    * - R21
      - The margin budget counted only the input chopper. The output chopper is a transmission gate
        near VCMO, where it is weakest, and at 50 kohm it would cost 11.7 degrees, in both modes.
@@ -225,7 +226,9 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
      - The output chopper is at most 10 kohm at ss_cold and 1.08 V (bench/chopper_ron.sp), from
        single fingers of at most 10 um, and int1_loop runs in both chopper states, its locked
        margin rows judging the lower.
-     - rows int1_phase_margin and int1_cm_phase_margin (both states), chop_loop
+     - rows int1_phase_margin and int1_cm_phase_margin (both states), chop_loop and
+       chop_output_resistance; CI run of ae6fcbd: 66.7 to 71.0 degrees in either state, 9.31 kohm
+       at ss_cold
    * - R22
      - The run-time budget of the chopped transistor modulator was a quarter of what was measured,
        and the 30 chopped offset samples were not counted.
@@ -233,15 +236,17 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
      - The chopped transistor run is at tt only, in the first wave beside the other two tt runs,
        each on one thread; the mismatch samples run in parallel. Block runs of the model and the
        common-mode start-up bench take the merged cells.
-     - modulator.runtime_s_chop and iterations_chop; row chop_modulator_iterations; CI time on
-       signoff/pending while it exceeds 30 minutes
+     - modulator.runtime_s_chop and iterations_chop; row chop_modulator_iterations; in the CI run
+       of ae6fcbd the unchopped tt runs took 1714 and 1674 s and the chopped run stopped itself
+       after 2100 s, so these rows and the CI time stand on signoff/pending
    * - R23
      - A chopped SNDR budget of 79 dB at tt had no margin over 78.4 to 79.2 dB less 0.6 dB for
        finite gain.
      - moderate
      - The chopped SNDR row is 78 dB at tt, at least the unchopped mode's 76 dB, and SNDR and
        dynamic range are printed at every corner.
-     - rows chop_sndr, chop_sndr_corners and chop_dynamic_range (model bench)
+     - rows chop_sndr, chop_sndr_corners and chop_dynamic_range (model bench); CI run of ae6fcbd:
+       79.48 dB at tt, 79.12 to 79.45 dB at the other corners
    * - R24
      - The plan's fs/2 ripple, a1 (1 + Cin/Cs1) Vos, was wrong: each swap flips the virtual ground
        by 2 Vos while Ci1 holds its charge, so v1 follows it.

@@ -27,3 +27,15 @@ small nodes are then not resolved, so it misses toggles. The chopped run takes a
 (bench/modulator.sp takes the limit from rufsdm/modulator.py, 40 ns unchopped and 20 ns chopped).
 In the first six cycles, while the bias and the clock generator start with the supply, the
 divider's position is irregular in that run too; the agreement and state rows start at cycle 21.
+
+Third attempt
+-------------
+
+With ngspice's own charge floor and the 20 ns limit the chopped run had not stopped after 21
+minutes on a lightly loaded machine, so the bench took that set-up and gave the run a limit of its
+own. In the clean-clone CI run of ae6fcbd the run stopped itself after 2100 s at tt, beside the two
+unchopped runs, which took 1714 and 1674 s, and the chopped rows of the modulator bench got no
+value. The divider clock's single slow ramp is the common factor of these stops and of those in the
+short chopped decks. On branch chop-bench, not yet on main, the divider is clocked through ten short
+RC stages like the clock generator's own delays; the short decks that had stopped ran to their end
+there. The chopped modulator run has not been tried with it.

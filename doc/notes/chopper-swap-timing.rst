@@ -50,6 +50,13 @@ Fix
 
 The choppers must swap after the phase-1 transients and the decision edge have settled. A divider
 clock delayed by about 170 ns after PHI1E took the offset from -324 to -62 uV and from +233 to
-+0.8 uV, and v1 still re-settles long before the end of phase 1. The 63 uV that remains between
-the two bitstreams is not explained yet, and the delayed clock was not run in bench/chop_mode.sp.
-The delay is not in circuit/clockgen.sp, so the chopped benches show the first cut.
++0.8 uV, and v1 still re-settles long before the end of phase 1. circuit/clockgen.sp now clocks the
+divider from PHI1E through a 229 kohm rppd and 1 pF cap_cmim ramp into a NAND3 with CHOP and
+PHI1E, whose output kicks the ramp through 0.3 pF once it switches; the swap comes 209 to 302 ns
+after PHI2E falls over the corners (clockgen_tr in the CI run of ae6fcbd). That single slow ramp
+still stopped some chopped runs with 'timestep too small' as the gate switched (design note:
+chopped modulator run). In runs outside CI on a clock generator with ten short RC stages in place
+of the ramp (branch chop-bench), the two bitstream phases gave -9.0 and -9.1 uV at tt, much of the
+first cut's split having come from a bitstream edge that fell while PHI2 was still high, and six
+mismatch samples spread 61 uV one sigma, almost all of it from the input chopper's threshold
+mismatch.

@@ -370,6 +370,36 @@ The comparator also remembers its last decision by about 0.56 mV (a flip point o
 takes the flip point and the memory from the comparator's run without mismatch at each corner.
 Referred to the modulator's input they are divided by the gain of the two integrators.
 
+### Chopped first stage
+
+These rows are the project's own, in signoff/rufsdm.toml. They come from `.ci/run` on a clean clone
+of commit ae6fcbd with an empty HOME (the tables above are from the run of ac00f0c and were not
+regenerated; every unchopped row of this run held; its verdict was SIGNOFF FAIL only because the planted fault
+chop_output_step is judged by chop_ripple, which gave no value at two corners without the fault). Flicker is an estimate from .noise. The runs marked with an asterisk stopped with 'timestep too
+small' as the chopper divider's clock switched, and give no value; these rows and the chopped
+modulator's stand on signoff/pending (design notes: chopper swap in the phase-1 transients, chopped
+modulator run).
+
+| Row | Bar | Bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| chop_resolution | 20 uV recovered within 5 uV | chop_resolution, no mismatch | 0.10 (19.90 seen) | stopped* | stopped* | 2.55 (17.45 seen) |
+| chop_ripple (mV) | at most 1.2 | chop_resolution | 0.0029 | stopped* | stopped* | 0.0099 |
+| chop_offset (uV, one sigma of 30) | at most 20 | chop_offset, mismatch at tt | 36.0 over 26 (4 stopped*) | | | |
+| chop_flicker (uV) | at most 1 | noise, folded about fs/2 (estimate) | 0.157 | 0.144 | 0.138 | 0.152 |
+| chop_loop (deg) | at least 60 | int1_loop, choppers crossed | 69.9 | 66.7 | 69.3 | 71.0 |
+| chop_output_resistance (kohm) | at most 10 | chopper_ron | 0.78 | 9.31 | 2.31 | 0.29 |
+| chop_phase_overlaps | 0 | clockgen_tr | 0 | 0 | 0 | 0 |
+| chop_swap_delay (ns) | at least 150 | clockgen_tr, PHI2E falling to the swap | 248 | 297 | 302 | 209 |
+| chop_mode_swing (V) | at most 0.7 | chop_mode, CHOP raised with v1 at 0.33 V | 0.339 (0.341, 0.339, 0.337 at the other corners) | | | |
+| chop_mode_settling (cycles) | at most 4 | chop_mode | 2 (1, 2, 2) | | | |
+| chop_sndr (dB, model) | at least 78 at tt | model, chopped, -6 dBFS | 79.48 | 79.45 | 79.12 | 79.12 |
+| chop_dynamic_range (dB, model) | printed | model, chopped | 85.81 | 85.99 | 85.64 | 85.20 |
+| chop_modulator, chop_agreement, chop_states | see signoff/rufsdm.toml | modulator, chopped run at +0.2 V | not measured: the chopped run stopped itself after 2100 s | | | |
+
+With CHOP low the first integrator's margin is the lower of both chopper states (int1_phase_margin,
+69.9, 66.7, 69.3 and 71.0 degrees from tt to ff_hot, against 72.1 to 75.6 without choppers in the CI run of ac00f0c), and
+the unchopped model's SNDR at -6 dBFS is 78.87, 79.40, 78.24 and 78.32 dB.
+
 ### Crossings
 
 The block benches were also run at six crossings outside the locked corners (ff at 1.08 V and
@@ -395,23 +425,18 @@ circuit/integrator1.sp.
 
 ### Run time
 
-The whole `.ci/run` took 2095 s (34.9 minutes) on 8 cores, over the aim of 30 minutes, and stands
-on signoff/pending (ci_time). The layout and signoff/core.toml took 56 s, the rufsdm rows 1465 s
-and its three planted faults 574 s, most of that the missing-Cd2 fault, which reruns the model
-bench at every corner, two corners at a time. The Python tests took 263 s beside the rows. Each
-line of the CI log carries its seconds from the start.
-
-Every transistor modulator run starts in the first wave of the rows, the run at -0.35 V beside the
-one at +0.2 V in the tt job, each ngspice on one thread in a folder of its own. The model bench runs
-its six block benches three at a time, and the modulator bench runs its five one at a time beside
-its transistor runs. The rows ran with a load average of 11 to 15, and the five transistor runs
-took 1026 to 1064 s each (figures runtime_s and runtime_s_negative). A modulator run prints
-ngspice's transient timepoints and iterations beside its seconds, because those do not change with
-the machine: 181,362 to 187,711 timepoints and 605,280 to 632,281 iterations over 200 cycles at
-+0.2 V, and 181,880 and 610,244 at -0.35 V. The first CI run of this change, with the tests before
-the rows and the modulator bench's block runs in parallel, took 2089 s, so the order of the runs
-moves the total by less than a minute: the rows are bound by the cores, and what remains is to
-take CPU time out of the benches.
+The whole `.ci/run` of ae6fcbd took 3042 s on 8 cores, over the aim of 30 minutes, and stands on
+signoff/pending (ci_time). The layout and signoff/core.toml took 51 s, the rufsdm rows 2389 s and
+its four planted faults 601 s, with the Python tests beside the rows. The rows are bound by the
+modulator bench's tt job: its two unchopped runs took 1714 and 1674 s beside the other benches
+(the run of ac00f0c, before the choppers, took 1026 to 1064 s for each run), and its chopped run
+stopped itself after 2100 s. The other three corners' runs took 1738 to 1795 s in the stopped CI
+run of 1359996. The tt run at +0.2 V took 633,397 transient iterations and 188,507 timepoints,
+against 605,280 to 632,281 iterations and 181,362 to 187,711 timepoints over the four corners'
+runs before, so the longer runs come from the cost of each iteration with the choppers and the
+divider, and from a heavier load. The gain and settling
+block runs and the common-mode start-up bench take the merged cells (design note: run time of the
+block runs). Each line of the CI log carries its seconds from the start.
 
 The bench reaches its per-run time in three ways, each stated in bench/modulator.sp and
 rufsdm/modulator.py: the extracted amplifier's parallel fingers are merged into one instance each
