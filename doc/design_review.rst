@@ -267,7 +267,8 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
        beside its seconds.
      - the whole `.ci/run` on a clean clone of commit ac00f0c: 2095 s (rows 1465 s, faults 574 s)
        against the aim of 1800 s, so the case stays open on signoff/pending (ci_time); the rows
-       are bound by the cores, with a load average of 11 to 15
+       are bound by the cores, with a load average of 11 to 15. With the block runs on merged
+       cells and the chopped first stage added, the run of ae6fcbd took 3042 s
    * - R26
      - The mean over 180 cycles is set by the input-to-reference charge ratio and by where v1
        ends, so wrong loop coefficients, comparator offset or hysteresis left the agreement rows
