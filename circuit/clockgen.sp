@@ -40,7 +40,7 @@ xdacnb DACNB PHI2 BSI VDD VSS sg13g2_nand2_1 ; as xdacpb
 xdacn DACN DACNB VDD VSS sg13g2_inv_1 ; as xdacp
 
 * chopper phases
-* The divider is clocked about 220 ns after phi1e rises (185 to 260 ns over the corners). By then
+* The choppers swap about 220 ns after phi1e rises (186 to 266 ns over the corners). By then
 * the virtual grounds have settled from the phase-1 edges to within about 1 uV, and v1 still has
 * more than 1.6 us to settle again before cs2 samples it. While chop is low the divider is held
 * reset, with cha high and chb low, and the nand ignores the ramp.
