@@ -374,7 +374,8 @@ Referred to the modulator's input they are divided by the gain of the two integr
 
 These rows are the project's own, in signoff/rufsdm.toml. They come from `.ci/run` on a clean clone
 of commit ae6fcbd with an empty HOME (the tables above are from the run of ac00f0c and were not
-regenerated; every unchopped row of this run held; its verdict was SIGNOFF FAIL only because the planted fault
+regenerated; the chopper cells are schematics, the ota and switchcap1 extracted, and the model rows
+are the model's; every unchopped row of this run held; its verdict was SIGNOFF FAIL only because the planted fault
 chop_output_step is judged by chop_ripple, which gave no value at two corners without the fault). Flicker is an estimate from .noise. The runs marked with an asterisk stopped with 'timestep too
 small' as the chopper divider's clock switched, and give no value; these rows and the chopped
 modulator's stand on signoff/pending (design notes: chopper swap in the phase-1 transients, chopped
