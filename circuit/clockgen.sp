@@ -40,10 +40,46 @@ xdacnb DACNB PHI2 BSI VDD VSS sg13g2_nand2_1 ; as xdacpb
 xdacn DACN DACNB VDD VSS sg13g2_inv_1 ; as xdacp
 
 * chopper phases
-* The divider toggles as phi1e rises, after phi2e has fallen, so the choppers swap while the
-* virtual grounds see only ci1 and the input gates. While chop is low it is held reset, with cha
-* high and chb low.
-xdiv SWAP SWAPB PHI1E SWAPB CHOP VDD VSS sg13g2_dfrbp_1 ; divide by two
+* The divider is clocked about 215 ns after phi1e rises (180 to 290 ns over the corners). By then
+* the virtual grounds have settled from the phase-1 edges to within about 1 uV, and v1 still has
+* more than 1.6 us to settle again before cs2 samples it. The delay is ten rc stages (tau 26 ns),
+* each ramp about as fast as the non-overlap ramps above. A single 300 ns ramp stopped runs with
+* 'timestep too small' and once toggled the divider in the simulation without a clock edge.
+* While phi1e is low every stage is held in its start-of-phase-1 state, so the ramps return in
+* phase 2 without switching. While chop is low the divider is held reset, with cha high and chb
+* low, and the chain stays still.
+xphi1en PHI1EN PHI1E VDD VSS sg13g2_inv_1 ; holds the even stages
+xrd1 PHI1E DRAMP1 VSS rppd w=0.5u l=250u ; 128 kohm, one stage with xcd1
+xcd1 DRAMP1 VSS cap_cmim w=11.5u l=11.5u ; 200 fF, tau 26 ns
+xsd1 DSTEP1 DRAMP1 PHI1E CHOP VDD VSS sg13g2_nand3_1 ; squares the ramp
+xrd2 DSTEP1 DRAMP2 VSS rppd w=0.5u l=250u ; as xrd1
+xcd2 DRAMP2 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
+xsd2 DSTEP2 DRAMP2 PHI1EN VDD VSS sg13g2_nor2_1 ; as xsd1
+xrd3 DSTEP2 DRAMP3 VSS rppd w=0.5u l=250u ; as xrd1
+xcd3 DRAMP3 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
+xsd3 DSTEP3 DRAMP3 PHI1E VDD VSS sg13g2_nand2_1 ; as xsd1
+xrd4 DSTEP3 DRAMP4 VSS rppd w=0.5u l=250u ; as xrd1
+xcd4 DRAMP4 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
+xsd4 DSTEP4 DRAMP4 PHI1EN VDD VSS sg13g2_nor2_1 ; as xsd1
+xrd5 DSTEP4 DRAMP5 VSS rppd w=0.5u l=250u ; as xrd1
+xcd5 DRAMP5 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
+xsd5 DSTEP5 DRAMP5 PHI1E VDD VSS sg13g2_nand2_1 ; as xsd1
+xrd6 DSTEP5 DRAMP6 VSS rppd w=0.5u l=250u ; as xrd1
+xcd6 DRAMP6 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
+xsd6 DSTEP6 DRAMP6 PHI1EN VDD VSS sg13g2_nor2_1 ; as xsd1
+xrd7 DSTEP6 DRAMP7 VSS rppd w=0.5u l=250u ; as xrd1
+xcd7 DRAMP7 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
+xsd7 DSTEP7 DRAMP7 PHI1E VDD VSS sg13g2_nand2_1 ; as xsd1
+xrd8 DSTEP7 DRAMP8 VSS rppd w=0.5u l=250u ; as xrd1
+xcd8 DRAMP8 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
+xsd8 DSTEP8 DRAMP8 PHI1EN VDD VSS sg13g2_nor2_1 ; as xsd1
+xrd9 DSTEP8 DRAMP9 VSS rppd w=0.5u l=250u ; as xrd1
+xcd9 DRAMP9 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
+xsd9 DSTEP9 DRAMP9 PHI1E VDD VSS sg13g2_nand2_1 ; as xsd1
+xrd10 DSTEP9 DRAMP10 VSS rppd w=0.5u l=250u ; as xrd1
+xcd10 DRAMP10 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
+xsd10 DIVCLK DRAMP10 PHI1EN VDD VSS sg13g2_nor2_1 ; as xsd1
+xdiv SWAP SWAPB DIVCLK SWAPB CHOP VDD VSS sg13g2_dfrbp_1 ; divide by two
 xnora CHAI SWAP CHBL VDD VSS sg13g2_nor2_1 ; cha waits for chb to fall
 xnorb CHBI SWAPB CHAL VDD VSS sg13g2_nor2_1 ; chb waits for cha to fall
 xdela CHAL CHAI VDD VSS sg13g2_dlygate4sd3_1 ; non-overlap, so the choppers never join vgp and vgn

@@ -1,0 +1,5 @@
+chopped first integrator with clock generator and bias, inputs at the common mode, 5 cycles
+.param level=0 chop_rise=2.9u v1_start=0 v2_start=0
+.include chop_stage.inc
+.include chop_drift.inc
+.end
