@@ -7,9 +7,7 @@ first integrator with clock generator and bias, chop raised while running, 7 cyc
 .control
 set num_threads=1
 save v(v1p) v(v1n)
-* step limit 10 ns, because with 20 ns some runs stopped with 'timestep too small' where the nand
-* of the divider clock switches (design note: chopper swap after the phase-1 transients)
-tran 15.625n 25.3u 0 10n uic
+tran 15.625n 25.3u 0 20n uic
 
 * A run stopped by the step control still fills the grid below with zeros, so its last time
 * point is checked first.

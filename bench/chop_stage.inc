@@ -63,6 +63,5 @@ bhold10 cmc2 0 i=v(hold)*(v(cmc2)-v(xint2.xota.vbn))*0.1
 .ic v(xclk.slow2)=0 v(xclk.sharp2)={vdd} v(phi2)=0 v(phi2b)={vdd}
 .ic v(xclk.ramp1)=0 v(xclk.ramp2)=0
 .ic v(xclk.bsi)={vdd} v(dacpb)={vdd} v(dacp)=0 v(dacnb)={vdd} v(dacn)=0
-.ic v(xclk.divramp)=0 v(xclk.divb)={vdd} v(xclk.divclk)=0
 .ic v(chop)=0 v(xclk.swap)=0 v(xclk.swapb)={vdd} v(xclk.chai)={vdd} v(xclk.chal)={vdd}
 .ic v(xclk.chbi)=0 v(xclk.chbl)=0 v(cha)={vdd} v(chab)=0 v(chb)=0 v(chbb)={vdd}
