@@ -170,7 +170,7 @@ def mean_at_dc(root, folder, parameters, level=AGREEMENT_DC_V, image=None, prefi
 
 def chopped_figures(root, folder, parameters, amplifier):
     """Figures in both modes; the chopped runs take the amplifier's flicker folded about fs/2."""
-    flicker = noise.chopped_flicker(*noise.read_spectrum(amplifier))
+    flicker = noise.measure_chopped(amplifier)
     chopped = chopped_parameters(parameters, os.path.join(folder, "chop.params"), flicker=flicker)
     return {**figures(root, folder, parameters, chopped), "chop_flicker_uv": flicker * 1e6,
             "chop_ripple_mv": CHOP_RIPPLE_V * 1e3, "chop_offset_uv": CHOP_OFFSET_V * 1e6}

@@ -72,11 +72,12 @@ def measured(log, name):
     return float(found[0])
 
 
-def simulate(root, folder, header, cells, level, options=True, merge=True, chop=False):
+def simulate(root, folder, header, cells, level, options=True, merge=True, chop=False, timeout=None):
     """One run of bench/modulator.sp in folder: its log, waveforms, seconds and step counts.
 
     Without options the deck's own .options line is dropped, and without merge the cells go in as
-    they are, so that the run is set up as the other benches are.
+    they are, so that the run is set up as the other benches are. A run still going after timeout
+    seconds is stopped.
     """
     with open(os.path.join(root, "bench", "modulator.sp")) as handle:
         template = handle.read()
@@ -92,9 +93,9 @@ def simulate(root, folder, header, cells, level, options=True, merge=True, chop=
     try:
         with open(log_path, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=CHOP_TIMEOUT_S if chop else None)
+                                    timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise RunError(f"stopped after {CHOP_TIMEOUT_S} s, see {log_path}") from None
+        raise RunError(f"stopped after {timeout} s, see {log_path}") from None
     runtime = time.monotonic() - start
     with open(log_path) as handle:
         log = handle.read()
@@ -128,7 +129,8 @@ def run(root, folder, header, cells, vdd, level, chop=False):
     """The bench at one input level and mode in its own folder."""
     os.makedirs(folder, exist_ok=True)
     # the chopped run keeps ngspice's own charge floor, under which the divider's flip-flop resolves
-    log, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level, options=not chop, chop=chop)
+    log, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level, options=not chop, chop=chop,
+                                                     timeout=CHOP_TIMEOUT_S if chop else None)
     path = trajectory(time_s, vectors, vdd, chop=chop)
     return {"mean": window.mean(window.transistor(path.decisions)),
             "power_uw": -measured(log, "supply_avg") * vdd * 1e6,

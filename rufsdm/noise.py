@@ -164,9 +164,9 @@ def input_referred(phase1, charge2, input2, amplifier, osr=OSR, reference_hz=BAN
     return thermal, math.sqrt(flicker)
 
 
-def measure_chopped(folder):
-    """Chopped flicker rms from the amplifier density that bench/noise.sp writes in folder."""
-    return chopped_flicker(*read_spectrum(os.path.join(folder, "noise_amplifier.txt")))
+def measure_chopped(path):
+    """Chopped flicker rms from an amplifier density file that bench/noise.sp writes."""
+    return chopped_flicker(*read_spectrum(path))
 
 
 def measure(folder):
@@ -182,7 +182,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         thermal, flicker = measure(folder)
-        chopped = measure_chopped(folder)
+        chopped = measure_chopped(os.path.join(folder, "noise_amplifier.txt"))
     except (OSError, NoiseDataError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
