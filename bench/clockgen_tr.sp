@@ -14,7 +14,7 @@ vchop CHOPSRC 0 pwl(0 0 {1.25*period} 0 {1.25*period+5n} {vdd} {7.75*period} {vd
 rchop CHOPSRC CHOP 1k
 
 * clock generator
-xclockgen VDD 0 CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE CHOP CHA CHAB CHB CHBB clockgen
+xclockgen VDD 0 CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE CHOP CHA CHAB CHB CHBB CHIA CHIB clockgen
 
 * switch gate loads
 cphi1 PHI1 0 120f
@@ -28,11 +28,13 @@ cdacpb DACPB 0 60f
 cdacn DACN 0 60f
 cdacnb DACNB 0 60f
 
-* chopper gate loads, the gate charge of both choppers over the supply
+* chopper gate loads, the gate charge of each chopper over the supply
 ccha CHA 0 15f
 cchab CHAB 0 30f
 cchb CHB 0 15f
 cchbb CHBB 0 30f
+cchia CHIA 0 2f
+cchib CHIB 0 2f
 
 * comparator on a slow differential sine, ota-like source
 vcommon CM 0 {vdd/2}
@@ -53,7 +55,7 @@ xloadbsb BSBLOAD BSB VDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(VDD) v(PHI1) v(PHI1B) v(PHI1E) v(PHI2) v(PHI2B) v(PHI2E) v(DACP) v(DACN) v(STROBE) v(BS)
-save v(CHOP) v(CHA) v(CHAB) v(CHB) v(CHBB)
+save v(CHOP) v(CHA) v(CHAB) v(CHB) v(CHBB) v(CHIA) v(CHIB)
 tran 5n 35.15625u
 
 let period = 3.90625u
@@ -242,6 +244,10 @@ let chop_gap_min = 1
 let chop_after_min = 1
 let chop_end_max = -1
 let chop_before_min = 1
+let lead_min = 1
+let lag_min = 1
+let vlo = 0.1*v(VDD)[0]
+let vhi = 0.9*v(VDD)[0]
 let k = 1
 while k < 9
   let ta = -1
@@ -270,6 +276,48 @@ while k < 9
   meas tran tbb when v(CHBB)=$&vhalf cross=1 td=$&tstart > /dev/null
   if (ta lt 0) | (tab lt 0) | (tb lt 0) | (tbb lt 0) | (t2e lt 0) | (t1e lt 0) | (t1end lt 0)
     let chop_valid = 0
+  end
+
+  * nesting: the input chopper's opening phase is down to 10 % before either output phase that
+  * opens has left its rail by 10 %, and its closing phase leaves 10 % only after both output
+  * phases that close are within 10 % of their rail
+  let tin_open = -1
+  let tin_close = -1
+  let t_off_n = -1
+  let t_off_p = -1
+  let t_on_n = -1
+  let t_on_p = -1
+  if k % 2 = 0
+    meas tran tin_open when v(CHIB)=$&vlo fall=1 td=$&tstart > /dev/null
+    meas tran tin_close when v(CHIA)=$&vlo rise=1 td=$&tstart > /dev/null
+    meas tran t_off_n when v(CHB)=$&vhi fall=1 td=$&tstart > /dev/null
+    meas tran t_off_p when v(CHBB)=$&vlo rise=1 td=$&tstart > /dev/null
+    meas tran t_on_n when v(CHA)=$&vhi rise=1 td=$&tstart > /dev/null
+    meas tran t_on_p when v(CHAB)=$&vlo fall=1 td=$&tstart > /dev/null
+  else
+    meas tran tin_open when v(CHIA)=$&vlo fall=1 td=$&tstart > /dev/null
+    meas tran tin_close when v(CHIB)=$&vlo rise=1 td=$&tstart > /dev/null
+    meas tran t_off_n when v(CHA)=$&vhi fall=1 td=$&tstart > /dev/null
+    meas tran t_off_p when v(CHAB)=$&vlo rise=1 td=$&tstart > /dev/null
+    meas tran t_on_n when v(CHB)=$&vhi rise=1 td=$&tstart > /dev/null
+    meas tran t_on_p when v(CHBB)=$&vlo fall=1 td=$&tstart > /dev/null
+  end
+  if (tin_open lt 0) | (tin_close lt 0) | (t_off_n lt 0) | (t_off_p lt 0) | (t_on_n lt 0) | (t_on_p lt 0)
+    let chop_valid = 0
+  end
+  let out_first = t_off_n
+  if t_off_p lt out_first
+    let out_first = t_off_p
+  end
+  let out_last = t_on_n
+  if t_on_p gt out_last
+    let out_last = t_on_p
+  end
+  if out_first - tin_open lt lead_min
+    let lead_min = out_first - tin_open
+  end
+  if tin_close - out_last lt lag_min
+    let lag_min = tin_close - out_last
   end
   if k % 2 = 0
     let off_last = tb
@@ -326,12 +374,16 @@ let chop_overlaps = floor(mean(both[1,points-1] gt both[0,points-2])*(points-1) 
 let chop_low = (time lt 1.25*period) | (time gt 8.25*period)
 let cha_low_min = vecmin(v(CHA) + 10*(1 - chop_low))
 let chb_low_max = vecmax(v(CHB)*chop_low)
+let chia_low_min = vecmin(v(CHIA) + 10*(1 - chop_low))
+let chib_low_max = vecmax(v(CHIB)*chop_low)
 
 if chop_valid
   let chop_gap_ns = chop_gap_min*1e9
   let chop_after_ns = chop_after_min*1e9
   let chop_end_ns = chop_end_max*1e9
   let chop_before_ns = chop_before_min*1e9
+  let lead_ns = lead_min*1e9
+  let lag_ns = lag_min*1e9
   echo "chop_nonoverlap_ns = $&chop_gap_ns"
   echo "chop_after_phi2e_ns = $&chop_after_ns"
   echo "chop_swap_end_ns = $&chop_end_ns"
@@ -339,6 +391,10 @@ if chop_valid
   echo "chop_overlaps = $&chop_overlaps"
   echo "chop_low_cha_min_v = $&cha_low_min"
   echo "chop_low_chb_max_v = $&chb_low_max"
+  echo "chop_input_lead_ns = $&lead_ns"
+  echo "chop_input_lag_ns = $&lag_ns"
+  echo "chop_low_chia_min_v = $&chia_low_min"
+  echo "chop_low_chib_max_v = $&chib_low_max"
 else
   echo "a chopper measure failed, no chopper figures"
 end

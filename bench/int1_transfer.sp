@@ -51,8 +51,8 @@ vchop chops 0 0
 rchop chops chop 1k noisy=0
 
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
-xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe chop cha chab chb chbb clockgen
-xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb cha chab chb chbb integrator1
+xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe chop cha chab chb chbb chia chib clockgen
+xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb cha chab chb chbb chia chib integrator1
 
 * the second integrator's sampling branch as the load on v1
 vlp v1p lp 0
@@ -83,7 +83,7 @@ bhold4 vg1n 0 i=v(holdvg)*(v(vg1n)-v(vcmi))*0.1
 .ic v(xclk.ramp1)=0 v(xclk.ramp2)=0
 .ic v(xclk.bsi)={vdd} v(dacpb)={vdd} v(dacp)=0 v(dacnb)={vdd} v(dacn)=0
 .ic v(chop)=0 v(xclk.swap)=0 v(xclk.swapb)={vdd} v(xclk.chai)={vdd} v(xclk.chal)={vdd} v(xclk.chbi)=0 v(xclk.chbl)=0
-.ic v(cha)={vdd} v(chab)=0 v(chb)=0 v(chbb)={vdd}
+.ic v(cha)={vdd} v(chab)=0 v(chb)=0 v(chbb)={vdd} v(chia)={vdd} v(chib)=0 v(xclk.chad)={vdd} v(xclk.chbd)=0
 
 .control
 set num_threads=1

@@ -46,8 +46,8 @@ vchop chops 0 0
 rchop chops chop 1k noisy=0
 
 xbias vdd 0 ib1 ib2 vcmi vcmo bias
-xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe chop cha chab chb chbb clockgen
-xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb cha chab chb chbb integrator1
+xclk vdd 0 clk bs phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb strobe chop cha chab chb chbb chia chib clockgen
+xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 vg1p vg1n cmc1 v1p v1n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb cha chab chb chbb chia chib integrator1
 xint2 vdd 0 v1p v1n refp refn vcmi vcmo ib2 vg2p vg2n cmc2 v2p v2n phi1 phi1b phi1e phi2 phi2b phi2e dacp dacpb dacn dacnb integrator2
 xcmp vdd 0 v2p v2n strobe bsc bscb comparator
 
@@ -80,7 +80,7 @@ bhold8 vg2n 0 i=v(hold)*(v(vg2n)-v(vcmi))*0.1
 .ic v(xclk.ramp1)=0 v(xclk.ramp2)=0
 .ic v(xclk.bsi)={vdd} v(dacpb)={vdd} v(dacp)=0 v(dacnb)={vdd} v(dacn)=0
 .ic v(chop)=0 v(xclk.swap)=0 v(xclk.swapb)={vdd} v(xclk.chai)={vdd} v(xclk.chal)={vdd} v(xclk.chbi)=0 v(xclk.chbl)=0
-.ic v(cha)={vdd} v(chab)=0 v(chb)=0 v(chbb)={vdd}
+.ic v(cha)={vdd} v(chab)=0 v(chb)=0 v(chbb)={vdd} v(chia)={vdd} v(chib)=0 v(xclk.chad)={vdd} v(xclk.chbd)=0
 .ic v(xcmp.outp)={vdd} v(xcmp.outn)={vdd} v(xcmp.drainp)={vdd} v(xcmp.drainn)={vdd} v(bsc)=0 v(bscb)={vdd}
 
 .control

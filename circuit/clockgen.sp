@@ -1,4 +1,4 @@
-.subckt clockgen VDD VSS CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE CHOP CHA CHAB CHB CHBB
+.subckt clockgen VDD VSS CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE CHOP CHA CHAB CHB CHBB CHIA CHIB
 
 * clock input
 xclkb CLKB CLK VDD VSS sg13g2_inv_1 ; phase 1 request, one gate load on the clock
@@ -78,16 +78,27 @@ xcd9 DRAMP9 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
 xsd9 DSTEP9 DRAMP9 PHI1E VDD VSS sg13g2_nand2_1 ; as xsd1
 xrd10 DSTEP9 DRAMP10 VSS rppd w=0.5u l=250u ; as xrd1
 xcd10 DRAMP10 VSS cap_cmim w=11.5u l=11.5u ; as xcd1
-xsd10 DIVCLK DRAMP10 PHI1EN VDD VSS sg13g2_nor2_1 ; as xsd1
+xsd10 DSTEP10 DRAMP10 PHI1EN VDD VSS sg13g2_nor2_1 ; as xsd1
+xbdiv DIVCLK DSTEP10 VDD VSS sg13g2_buf_2 ; a sharp clock edge for the flip-flop, whose toggle on the nor's slower edge stopped runs with 'timestep too small'
 xdiv SWAP SWAPB DIVCLK SWAPB CHOP VDD VSS sg13g2_dfrbp_1 ; divide by two
+
+* Both choppers take the same phases, the input chopper's nested about the output chopper's: chia
+* falls before the output chopper opens and rises after it has closed, and chib the same. The
+* input gates then float while the output chopper swaps, so the output's swap does not move charge
+* between the virtual grounds and the gates at the instant an input switch opens or closes, an
+* instant that each switch's own threshold shifts (design note: input chopper timing).
 xnora CHAI SWAP CHBL VDD VSS sg13g2_nor2_1 ; cha waits for chb to fall
 xnorb CHBI SWAPB CHAL VDD VSS sg13g2_nor2_1 ; chb waits for cha to fall
-xdela CHAL CHA VDD VSS sg13g2_dlygate4sd3_1 ; non-overlap from the loaded line itself, so the choppers never join vgp and vgn
+xdela CHAL CHA VDD VSS sg13g2_dlygate4sd3_1 ; non-overlap from the loaded line itself, so the output chopper never joins outp and outn
 xdelb CHBL CHB VDD VSS sg13g2_dlygate4sd3_1 ; as xdela
-xchab CHAB CHAI VDD VSS sg13g2_inv_2 ; output chopper pmos gates
-xcha CHA CHAB VDD VSS sg13g2_inv_2 ; both choppers' nmos gates
-xchbb CHBB CHBI VDD VSS sg13g2_inv_2 ; as xchab
+xleada CHAD CHAI VDD VSS sg13g2_dlygate4sd3_1 ; the output chopper opens after the input chopper
+xleadb CHBD CHBI VDD VSS sg13g2_dlygate4sd3_1 ; as xleada
+xchab CHAB CHAD VDD VSS sg13g2_inv_2 ; output chopper pmos gates
+xcha CHA CHAB VDD VSS sg13g2_inv_2 ; output chopper nmos gates
+xchbb CHBB CHBD VDD VSS sg13g2_inv_2 ; as xchab
 xchb CHB CHBB VDD VSS sg13g2_inv_2 ; as xcha
+xchia CHIA CHAI CHAL VDD VSS sg13g2_and2_1 ; input chopper: falls with chai, rises once cha has risen
+xchib CHIB CHBI CHBL VDD VSS sg13g2_and2_1 ; as xchia
 
 * wire estimates
 xwphi1 PHI1 VSS cparasitic c=30f ; to both switchcaps and both otas
@@ -101,8 +112,10 @@ xwdacpb DACPB VSS cparasitic c=15f ; as dacp
 xwdacn DACN VSS cparasitic c=15f ; as dacp
 xwdacnb DACNB VSS cparasitic c=15f ; as dacp
 xwstrobe STROBE VSS cparasitic c=5f ; short run to the comparator
-xwcha CHA VSS cparasitic c=15f ; to both choppers of the first integrator
+xwcha CHA VSS cparasitic c=15f ; to the output chopper of the first integrator
 xwchab CHAB VSS cparasitic c=15f ; as cha
 xwchb CHB VSS cparasitic c=15f ; as cha
 xwchbb CHBB VSS cparasitic c=15f ; as cha
+xwchia CHIA VSS cparasitic c=15f ; to the input chopper, beside cha
+xwchib CHIB VSS cparasitic c=15f ; as chia
 .ends clockgen

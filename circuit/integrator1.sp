@@ -1,10 +1,10 @@
-.subckt integrator1 VDD VSS INP INN REFP REFN VCMI VCMO IBIAS VGP VGN CMC OUTP OUTN PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB CHA CHAB CHB CHBB
+.subckt integrator1 VDD VSS INP INN REFP REFN VCMI VCMO IBIAS VGP VGN CMC OUTP OUTN PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB CHA CHAB CHB CHBB CHIA CHIB
 * the p path's virtual ground is the inverting input, so outp follows inp
 xsc VDD VSS INP INN REFP REFN VCMI VGP VGN OUTP OUTN PHI1 PHI1B PHI1E PHI2E DACP DACPB DACN DACNB switchcap1
 xjoint VSS VGP VGN OUTP OUTN joint1
 
 * amplifier between its choppers; the cmfb inside the ota senses its own outputs
-xchin VSS VGP VGN GP GN CHA CHB chopper_input
+xchin VSS VGP VGN GP GN CHIA CHIB chopper_input
 xota VDD VSS GN GP AP AN IBIAS VCMO CMC PHI1 PHI1B PHI2 PHI2B ota
 xchout VDD VSS AP AN OUTP OUTN CHA CHAB CHB CHBB chopper_output
 .ends

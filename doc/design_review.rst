@@ -215,10 +215,15 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
      - The input chopper is four 0.5 um by 0.13 um NMOS switches at VCMI, sized on that offset, its
        pole with the pair's gates inside the loop and its noise together (design note: chopper
        switch sizes). The choppers swap after the phase-1 transients have settled (design note:
-       chopper swap in the phase-1 transients). The drawn choppers with equal coupling come with
-       the redrawn first integrator.
-     - rows chop_offset (30 samples at tt) and chop_resolution; CI run of ae6fcbd: 36.0 uV one
-       sigma over 26 samples, unmet and on signoff/pending, and 0.10 uV of resolution error at tt
+       chopper swap after the phase-1 transients), on a divider clocked through ten RC stages. A
+       switch's threshold turned out to be worth more than its charge, through the output
+       chopper's step at the instant the switch opens; the input chopper's phases are now nested
+       about the output chopper's (design note: input chopper timing). The drawn choppers with
+       equal coupling come with the redrawn first integrator.
+     - rows chop_offset (30 samples at tt), chop_resolution, chop_input_lead and chop_input_lag;
+       CI run of ae6fcbd: 36.0 uV one sigma over 26 samples, unmet and on signoff/pending, and
+       0.10 uV of resolution error at tt; with the nested phases, 20.8 uV over 30 samples in
+       ``signoff sim signoff/rufsdm.toml chop_offset --corner tt`` before the divider clock's buffer
    * - R21
      - The margin budget counted only the input chopper. The output chopper is a transmission gate
        near VCMO, where it is weakest, and at 50 kohm it would cost 11.7 degrees, in both modes.

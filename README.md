@@ -19,7 +19,7 @@ ratio, and that count sizes the 1 pF sampling capacitor.
 
 ```
  INP,INN --1k-- switchcap1 -- chopper_input -- ota -- chopper_output --v1-- switchcap2 -- ota --v2-- comparator --> BS
-                    ^  REFP, REFN, DAC phases          ^ CHA, CHB          ^                              |
+                ^ REFP, REFN  ^ CHIA, CHIB            ^ CHA to CHBB         ^ DAC phases                  |
  CLK, CHOP ------------------------------------------- clockgen <----------------------------------- BS
  bias --> IB1, IB2, VCMI = VDD/4, VCMO = VDD/2
 ```
@@ -45,8 +45,8 @@ Each leaf cell is one hand-written SPICE subcircuit in `circuit/`. `integrator1`
 | ota | VDD VSS INP INN OUTP OUTN IBIAS VCMO CMC PHI1 PHI1B PHI2 PHI2B | PMOS-input folded cascode, 10 uA, 160 um2 input devices, 8 um long sinks and sources, switched-capacitor CMFB, own cascode bias from IBIAS; drawn |
 | bias | VDD VSS IB1 IB2 VCMI VCMO | beta multiplier with rppd and start-up, 1 uA at tt, rppd divider with cap_cmim decoupling |
 | comparator | VDD VSS INP INN STROBE BS BSB | StrongARM latch with a NAND SR latch |
-| clockgen | VDD VSS CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE CHOP CHA CHAB CHB CHBB | non-overlap latch, RC early phases, DAC gating, and the chopper phases: a divide-by-two clocked about 220 ns after PHI1E rises, held reset while CHOP is low, with non-overlapping CHA and CHB; kit standard cells |
-| chopper_input | VSS AP AN BP BN CHA CHB | four 0.5 um NMOS switches at VCMI between the virtual grounds and the input pair's gates, through on CHA, crossed on CHB |
+| clockgen | VDD VSS CLK BS PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E DACP DACPB DACN DACNB STROBE CHOP CHA CHAB CHB CHBB CHIA CHIB | non-overlap latch, RC early phases, DAC gating, and the chopper phases: a divide-by-two clocked through ten RC stages about 215 ns after PHI1E rises, held reset while CHOP is low, with non-overlapping CHA and CHB for the output chopper and CHIA and CHIB for the input chopper, nested about them; kit standard cells |
+| chopper_input | VSS AP AN BP BN CHA CHB | four 0.5 um NMOS switches at VCMI between the virtual grounds and the input pair's gates, through on CHA, crossed on CHB (in integrator1 on CHIA and CHIB) |
 | chopper_output | VDD VSS AP AN BP BN CHA CHAB CHB CHBB | four transmission gates between the amplifier's outputs and v1, at most 10 kohm at ss_cold |
 | switchcap1 | VDD VSS INP INN REFP REFN VCMI VGP VGN OUTP OUTN PHI1 PHI1B PHI1E PHI2E DACP DACPB DACN DACNB | input and DAC transmission gates, virtual-ground switches, Cs1 1.0 pF and Ci1 5.0 pF from 0.5 pF cap_cmim units; drawn |
 | switchcap2 | as switchcap1, with VCMO, PHI2 and PHI2B | v1 gates, Cs2 250 fF with bottom plates to VCMO in phase 2, Cd2 100 fF, Ci2 1.0 pF, 0.3 pF output load |
@@ -55,6 +55,9 @@ Each leaf cell is one hand-written SPICE subcircuit in `circuit/`. `integrator1`
 
 CHOP is a static logic input. Both choppers take the same phases, and swap once a cycle in phase 1,
 after the phase-1 transients of the virtual grounds have settled and long before Cs2 samples v1.
+The input chopper's lines (CHIA, CHIB) are nested about the output chopper's: the input gates
+float while the output chopper swaps, so that the output's step does not pass charge through an
+input switch at the instant it opens or closes (design note: input chopper timing).
 The CMFB inside the ota senses the amplifier's own outputs, inside the choppers.
 
 Phase 1 is while CLK is high and phase 2 while it is low. The comparator decides when STROBE rises
