@@ -58,12 +58,15 @@ lead 0.26 ns and lag 0.40 ns at tt, 0.23 and 0.33 ns at ff_hot (rows chop_input_
 chop_input_lag, at least 0.1 ns).
 
 ``signoff sim signoff/rufsdm.toml chop_offset --corner tt`` (30 samples) then gave 20.8 uV one
-sigma, mean -10.9 uV, with every sample run to its end.
+sigma, mean -10.9 uV, with every sample run to its end. With the divider clock's buffer below, the
+same command gave 17.2 uV over 30 samples. The buffer's transistors take random numbers before the
+integrator's, so the two sets are different draws of nearly the same circuit, and their difference
+shows how far 30 samples scatter.
 
 Stopped runs at the divider's toggle
 ------------------------------------
 
-One sample of the first set stopped with 'timestep too small' (reported at node inp) 4.151 us into
+One sample of the 39.5 uV set stopped with 'timestep too small' (reported at node inp) 4.151 us into
 the run, at the first clocked swap. The saved nodes of that run show the divider clock rising
 through 0.13 to 0.41 V at its last steps, from the NOR that squares the last ramp, with the
 flip-flop's internal nodes moving. The clock generator now drives the flip-flop's clock through a
@@ -71,10 +74,25 @@ sg13g2_buf_2 (xbdiv). The same sample with the buffer ran to its end; the buffer
 random numbers before the integrator's, so that rerun is not the same draw, and it shows only that
 the run completes.
 
-What remains
-------------
+Where the rest comes from
+-------------------------
 
-Without mismatch on the choppers, the rest of the first integrator gave about 19 uV one sigma in
-six samples of an earlier cut (design note: chopper swap after the phase-1 transients). That part is
-the charge that switchcap1's virtual-ground switches leave on the summing nodes, which lies outside
-both choppers and is not chopped.
+Runs on the cells of the 17.2 uV set, seeds 1 to 8, with every device but one group given the
+kit's mm_ok=0 (the standard cells from a copy of the kit's netlist with the same), each deck run as
+``ngspice -b`` in a folder with the run's .spiceinit:
+
+========================================================= ==========================================
+Mismatch on                                               Offset, one sigma over 8 samples (mean)
+========================================================= ==========================================
+the input chopper only                                    10.9 uV (-8.9 uV)
+switchcap1's four virtual-ground switches only            10.1 uV (-0.1 uV)
+the amplifiers only (ota, both integrators)               0.67 uV (-7.8 uV)
+every device but the two choppers                         11.8 uV (-12.8 uV)
+========================================================= ==========================================
+
+Chopping takes the amplifier's own offset down to under 1 uV. What is left is charge on the
+summing nodes: the input chopper's, which the nesting cut but did not remove, and switchcap1's
+virtual-ground switches', which lie outside both choppers and are not chopped. The two are of the
+same size, so a further cut needs both: a smaller input switch (its share now follows the channel
+charge) and smaller or compensated virtual-ground switches, which are drawn in switchcap1 and
+set the first integrator's settling. Neither was changed here.
