@@ -50,10 +50,7 @@ xload bsload bs vdd 0 sg13g2_inv_1
 set num_threads=1
 save v(bs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(xdut.vcmo) v(xdut.cha)
 * 200 cycles on a grid of 64 points a cycle, which holds every phase end; power over cycles 21 to 200
-* The step limit is 40 ns. The chopped run takes 20 ns and drops the .options line above: with
-* them at 40 ns the chopper divider missed toggles and the run stopped with 'timestep too small'
-* at a swap, and at 20 ns it stopped later (design note: chopped modulator run).
-tran 61.03515625n 781.25u 0 $STEP uic
+tran 61.03515625n 781.25u 0 40n uic
 * step counts, which unlike seconds do not depend on the machine
 rusage tranpoints traniter
 meas tran supply_avg avg i(vdd) from=78.125u to=781.25u

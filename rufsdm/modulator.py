@@ -18,11 +18,8 @@ CYCLES = window.LAST_CYCLE
 NEGATIVE_LEVEL_V = -0.35
 NEGATIVE_CORNERS = ("tt",)
 CHOP_CORNERS = ("tt",)
-# transient step limits, unchopped and chopped
-STEP = "40n"
-CHOP_STEP = "20n"
 # the chopped run's own time limit, so that the bench's limit still leaves the unchopped rows
-CHOP_TIMEOUT_S = 2100
+CHOP_TIMEOUT_S = 3300
 COMMON_MODE_LIMIT_V = 0.020
 NODES = ["bs", "v1p", "v1n", "vg1p", "vg1n", "v2p", "v2n", "vg2p", "vg2n", "vcmi", "vcmo", "cha"]
 
@@ -33,8 +30,7 @@ class RunError(RuntimeError):
 
 def build_deck(template, header, netlist, root, level, chop=False):
     return string.Template(template).substitute(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, ROOT=root,
-                                                LEVEL=f"{level:.6g}", CHOP=int(chop),
-                                                STEP=CHOP_STEP if chop else STEP)
+                                                LEVEL=f"{level:.6g}", CHOP=int(chop))
 
 
 def bitstream(time_s, bs, vdd, cycles=CYCLES, period=PERIOD_S, name="bitstream"):
@@ -128,8 +124,7 @@ def trajectory(time_s, vectors, vdd, cycles=CYCLES, chop=False):
 def run(root, folder, header, cells, vdd, level, chop=False):
     """The bench at one input level and mode in its own folder."""
     os.makedirs(folder, exist_ok=True)
-    # the chopped run keeps ngspice's own charge floor, under which the divider's flip-flop resolves
-    log, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level, options=not chop, chop=chop,
+    log, time_s, vectors, runtime, counts = simulate(root, folder, header, cells, level, chop=chop,
                                                      timeout=CHOP_TIMEOUT_S if chop else None)
     path = trajectory(time_s, vectors, vdd, chop=chop)
     return {"mean": window.mean(window.transistor(path.decisions)),

@@ -23,19 +23,50 @@ Cause and fix
 -------------
 
 The 40 ns limit lets the step grow across the divider clock's slow ramp, and the flip-flop's own
-small nodes are then not resolved, so it misses toggles. The chopped run takes a 20 ns limit
-(bench/modulator.sp takes the limit from rufsdm/modulator.py, 40 ns unchopped and 20 ns chopped).
-In the first six cycles, while the bias and the clock generator start with the supply, the
+small nodes are then not resolved, so it misses toggles. The chopped run then took a 20 ns limit,
+and over the whole 200 cycles it still stopped at a swap, later than at 40 ns. In the first six cycles, while the bias and the clock generator start with the supply, the
 divider's position is irregular in that run too; the agreement and state rows start at cycle 21.
 
-Third attempt
--------------
+Second attempt
+--------------
 
 With ngspice's own charge floor and the 20 ns limit the chopped run had not stopped after 21
 minutes on a lightly loaded machine, so the bench took that set-up and gave the run a limit of its
 own. In the clean-clone CI run of ae6fcbd the run stopped itself after 2100 s at tt, beside the two
 unchopped runs, which took 1714 and 1674 s, and the chopped rows of the modulator bench got no
 value. The divider clock's single slow ramp is the common factor of these stops and of those in the
-short chopped decks. On branch chop-bench, not yet on main, the divider is clocked through ten short
-RC stages like the clock generator's own delays; the short decks that had stopped ran to their end
-there. The chopped modulator run has not been tried with it.
+short chopped decks.
+
+Third attempt
+-------------
+
+The divider is now clocked through ten RC stages of 26 ns and a buffer, and the input chopper's
+phases are nested about the output chopper's (design notes: chopper swap after the phase-1
+transients, input chopper timing). The full deck at tt, with the deck's options and a 20 ns limit,
+ran to its end by hand on the cells of ``signoff sim signoff/rufsdm.toml modulator --corner tt``
+with this clock generator: bitstream mean 0.400 at +0.2 V, the choppers swapping every cycle from
+the first, 358,440 time points and 1,243,666 iterations in 2501 s, against 187,426 and 635,900 for
+the unchopped run of the same bench (1.96 times the iterations).
+
+Runs of the first 25 cycles of the same deck show where the steps go:
+
+================================================================  ==========  ==========  =========
+Set-up                                                            timepoints  iterations  ratio
+================================================================  ==========  ==========  =========
+CHOP low, 40 ns                                                   23,836      80,935      1
+CHOP low, 20 ns                                                   25,756      84,590      1.05
+chopped, 20 ns                                                    45,091      157,106     1.94
+chopped, 40 ns                                                    43,297      154,114     1.90
+chopped, 20 ns, divider clock from an ideal pulse source          36,035      120,738     1.49
+chopped, 40 ns, divider clock from an ideal pulse source          34,245      117,315     1.45
+chopped, 40 ns, four stages of 65 ns in place of ten              stopped at 51.0 us
+chopped, 40 ns, two stages of 130 ns                              stopped at 43.2 us
+================================================================  ==========  ==========  =========
+
+The step limit costs little, and every chopped run above toggled the choppers once a cycle. The
+swap itself (the output chopper's step on v1 and its settling) adds about 45 % to the iterations
+even with an ideal divider clock, and the ten stages about as much again. Fewer, slower stages
+stopped with 'timestep too small' at a swap, as the single ramp had. The chopped run therefore takes
+the same 40 ns limit and options as the unchopped runs, and its iterations stay about 1.9 times
+theirs, above the chop_modulator_iterations bar of 1.3, which stays on signoff/pending with this
+figure. Its own time limit is 3300 s and the bench's 60 minutes.
