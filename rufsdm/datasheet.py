@@ -13,7 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from rufsdm import blocks, noise, spectrum, sweep  # noqa: E402
+from rufsdm import blocks, model, noise, spectrum, sweep  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CORNER_TEXT = {
@@ -37,6 +37,10 @@ SOURCE = {
     "clockgen_tr": "schematic",
     "comparator_tr": "schematic",
     "comparator_offset": "schematic",
+    "chop_offset": "transistors, extracted core",
+    "chop_resolution": "transistors, extracted core",
+    "chop_mode": "transistors, extracted core",
+    "chopper_ron": "schematic",
     "decim": "RTL",
     "decim_flow": "routed standard cells",
 }
@@ -45,6 +49,7 @@ PINS = [
     ("VDD", "supply", "1.08 to 1.32 V"),
     ("VSS", "supply", "ground"),
     ("CLK", "input", "256 kHz clock, phase 1 while high"),
+    ("CHOP", "input", "static, high to chop the first amplifier at fs/2, low to hold the choppers through"),
     ("INP, INN", "analog input", "+-0.5 V differential full scale at 0.6 V common mode"),
     ("REFP, REFN", "analog input", "0.85 V and 0.35 V, 0.5 V differential reference"),
     ("BS", "output", "bitstream, high for a decision of +1, valid from just after the rising edge of CLK"),
@@ -358,10 +363,14 @@ of 128 at a 256 kHz clock, and delivers a one-bit stream to a sinc3 decimator by
 words at 2 kS/s. Both integrators are delaying, with distributed one-bit feedback (a1 = 1/5,
 a2 = 1/4), bottom-plate sampling and switched-capacitor common-mode feedback.
 
+With CHOP high, choppers at the first amplifier's inputs and outputs move its offset and flicker
+noise to fs/2, where the loop keeps them out of the band, for channels where electrode offset and
+drift below 1 Hz matter. With CHOP low they stay in their through position.
+
 ```
- INP,INN --1k-- switchcap1 -- ota --v1-- switchcap2 -- ota --v2-- comparator --> BS --> sinc3 --> DATA[21:0]
-                    ^  REFP, REFN, DAC phases            ^                 |
- CLK ---------------------------------- clockgen <--------------------- BS
+ INP,INN --1k-- switchcap1 -- chopper -- ota -- chopper --v1-- switchcap2 -- ota --v2-- comparator --> BS --> sinc3 --> DATA[21:0]
+                    ^  REFP, REFN, DAC phases   ^ chopper phases        ^                 |
+ CLK, CHOP ------------------------------------ clockgen <------------------------------ BS
  bias --> IB1, IB2, VCMI = VDD/4, VCMO = VDD/2
 ```
 
@@ -433,6 +442,15 @@ model bench ({run}), gives a harmonic as a value only where its coefficient stan
 three standard errors, and otherwise as an upper bound ("below"):
 
 {transfer_table(os.path.join(build, "signoff", "rufsdm", "spec"))}
+
+In chopped mode the model swaps its choppers as each phase 1 starts. v1 then steps by twice the
+fs/2 ripple, and the input gates carry twice the amplifier's input error across, as a leak of v1
+through the virtual-ground capacitance. A residual chopped offset adds at the input, and the
+flicker noise is the amplifier's density folded about fs/2 and its odd harmonics, an estimate
+from .noise. The chopped SNDR and dynamic range take a ripple of three sigma of the unchopped
+input offset ({model.CHOP_RIPPLE_V * 1e3:.2f} mV) and a residual of three sigma of the chopped
+offset's bar ({model.CHOP_OFFSET_V * 1e6:.0f} uV). The modulator bench's chopped run takes both
+from the chopped offset bench at tt instead.
 
 ![Input-referred noise density](datasheet_noise.png)
 

@@ -19,7 +19,7 @@ NEGATIVE_LEVEL_V = -0.35
 NEGATIVE_CORNERS = ("tt",)
 CHOP_CORNERS = ("tt",)
 # the chopped run's own time limit, so that the bench's limit still leaves the unchopped rows
-CHOP_TIMEOUT_S = 3300
+CHOP_TIMEOUT_S = 3600
 COMMON_MODE_LIMIT_V = 0.020
 NODES = ["bs", "v1p", "v1n", "vg1p", "vg1n", "v2p", "v2n", "vg2p", "vg2n", "vcmi", "vcmo", "cha"]
 

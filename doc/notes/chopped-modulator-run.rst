@@ -69,4 +69,6 @@ even with an ideal divider clock, and the ten stages about as much again. Fewer,
 stopped with 'timestep too small' at a swap, as the single ramp had. The chopped run therefore takes
 the same 40 ns limit and options as the unchopped runs, and its iterations stay about 1.9 times
 theirs, above the chop_modulator_iterations bar of 1.3, which stays on signoff/pending with this
-figure. Its own time limit is 3300 s and the bench's 60 minutes.
+figure. The full deck at 40 ns ran by hand in 2746 s beside a faults run, with 343,269 time
+points and 1,220,892 iterations (1.92 times), mean 0.400, the choppers swapping every cycle. Its
+own time limit is 3600 s and the bench's 66 minutes.
