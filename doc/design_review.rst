@@ -223,7 +223,8 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
      - rows chop_offset (30 samples at tt), chop_resolution, chop_input_lead and chop_input_lag;
        CI run of ae6fcbd: 36.0 uV one sigma over 26 samples, unmet and on signoff/pending, and
        0.10 uV of resolution error at tt; with the nested phases, 20.8 uV over 30 samples in
-       ``signoff sim signoff/rufsdm.toml chop_offset --corner tt`` before the divider clock's buffer
+       ``signoff sim signoff/rufsdm.toml chop_offset --corner tt`` before the divider clock's
+       buffer, and 17.2 uV over 30 samples, met, in the CI run of 7c16064
    * - R21
      - The margin budget counted only the input chopper. The output chopper is a transmission gate
        near VCMO, where it is weakest, and at 50 kohm it would cost 11.7 degrees, in both modes.
@@ -273,7 +274,8 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
      - the whole `.ci/run` on a clean clone of commit ac00f0c: 2095 s (rows 1465 s, faults 574 s)
        against the aim of 1800 s, so the case stays open on signoff/pending (ci_time); the rows
        are bound by the cores, with a load average of 11 to 15. With the block runs on merged
-       cells and the chopped first stage added, the run of ae6fcbd took 3042 s
+       cells and the chopped first stage added, the run of ae6fcbd took 3042 s, and that of
+       7c16064, whose chopped transistor run has a limit of 3600 s, 4769 s
    * - R26
      - The mean over 180 cycles is set by the input-to-reference charge ratio and by where v1
        ends, so wrong loop coefficients, comparator offset or hysteresis left the agreement rows

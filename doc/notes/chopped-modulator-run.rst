@@ -72,3 +72,19 @@ theirs, above the chop_modulator_iterations bar of 1.3, which stays on signoff/p
 figure. The full deck at 40 ns ran by hand in 2746 s beside a faults run, with 343,269 time
 points and 1,220,892 iterations (1.92 times), mean 0.400, the choppers swapping every cycle. Its
 own time limit is 3600 s and the bench's 66 minutes.
+
+In the clean-clone CI run of 7c16064 the chopped run stopped itself at 3600 s, while the unchopped
+runs beside it took 2636 to 2723 s (1714 s in the run of ae6fcbd), so its rows got no value there.
+
+The bench's own comparisons, applied by hand to the run above with the parameters, ripple and
+residual offset of that CI run's tt folder, gave a mean 0.400 against the model's 0.389 (0.011, bar
+0.025), and from the state at cycle 20 a largest v1 difference of 1922 uV and v2 difference of
+12.2 mV over 46 cycles with 4 differing decisions, against the bars of 250 uV and 5 mV; the flip
+row gave 0. The unchopped run of the same CI run gave 10.1 uV and 0.70 mV. The chopped model
+therefore does not yet follow the transistors from cycle to cycle. In the first segment, from
+cycle 20, the decisions agree for 26 cycles while the transistor's v1 falls behind the model's by
+about 40 to 50 uV a cycle whenever v1 is near +0.1 to +0.2 V, and hardly at all near zero, about
+4e-4 of v1 a cycle more leak than the model holds. The model's leak through the input gates,
+2 parasitic1 times the amplifier's input error with parasitic1 = 0.2, gives about 2.5e-4, and
+bench/chop_mode.sp showed 3.3e-4 above the unchopped leak with v1 held at 0.33 V. Where the rest
+comes from in the modulator was not found.

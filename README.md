@@ -320,21 +320,13 @@ times.
 
 ### Chopped mode on the model
 
-These figures are not from a CI run. They were made outside CI from the parameter files and noise
-densities that the CI run of ac00f0c wrote at each corner, that is, from the circuit before the
-choppers were added: `python3 -m rufsdm.model figures --params P --amplifier A --out D` with each
-corner's model.params and noise_amplifier.txt, and `python3 -m rufsdm.noise` in a copy of each
-corner's noise folder. The unchopped SNDR and dynamic range of those runs are exactly the CI run's.
-
-| Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Chopped in-band flicker, 1 Hz to 1 kHz (uV, estimate) | <= 1 | 0.154 | 0.165 | 0.133 | 0.150 |
-| Chopped SNDR at -6 dBFS, 1.16 mV ripple, 60 uV residual (dB) | >= 78 at tt | 79.7 | 79.7 | 79.2 | 79.0 |
-| Chopped dynamic range (dB) | | 86.4 | 86.4 | 85.2 | 85.5 |
-
-The folded density is flat over the band (2.4e-17 V^2/Hz at tt). It comes mostly from the flicker
-excess near 128 kHz, which depends on where the white floor is taken (200 kHz at tt). A pure 1/f
-extrapolation of the excess at 1 kHz would give 0.24 uV at tt.
+The chopped SNDR and dynamic range are model runs on the parameters of each corner's block runs,
+with the amplifier's flicker folded about fs/2 and its odd harmonics, a 1.16 mV ripple and a 60 uV
+residual (three sigma of the unchopped input offset and of the chopped offset's bar). Their figures
+are in the table of the chopped first stage below. The folded density is flat over the band (2.4e-17
+V^2/Hz at tt in the runs of ac00f0c). It comes mostly from the flicker excess near 128 kHz, which
+depends on where the white floor is taken (200 kHz at tt). A pure 1/f extrapolation of the excess at
+1 kHz would give 0.24 uV at tt.
 
 ### Decimator
 
@@ -375,34 +367,46 @@ Referred to the modulator's input they are divided by the gain of the two integr
 
 ### Chopped first stage
 
-These rows are the project's own, in signoff/rufsdm.toml. They come from `.ci/run` on a clean clone
-of commit ae6fcbd with an empty HOME (the tables above are from the run of ac00f0c and were not
-regenerated; the chopper cells are schematics, the ota and switchcap1 extracted, and the model rows
-are the model's; every unchopped row of this run held; its verdict was SIGNOFF FAIL only because the planted fault
-chop_output_step is judged by chop_ripple, which gave no value at two corners without the fault). Flicker is an estimate from .noise. The runs marked with an asterisk stopped with 'timestep too
-small' as the chopper divider's clock switched, and give no value; these rows and the chopped
-modulator's stand on signoff/pending (design notes: chopper swap in the phase-1 transients, chopped
-modulator run).
+These rows are the project's own, in signoff/rufsdm.toml, from `.ci/run` on a clean clone of commit
+7c16064 with an empty HOME. The chopper cells are schematics, the ota and switchcap1 extracted, and
+the model rows are the model's. Flicker is an estimate from .noise. Every unchopped row of the
+same run held (the tables above are from the run of ac00f0c and were not regenerated).
 
 | Row | Bar | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| chop_resolution | 20 uV recovered within 5 uV | chop_resolution, no mismatch | 0.10 (19.90 seen) | stopped* | stopped* | 2.55 (17.45 seen) |
-| chop_ripple (mV) | at most 1.2 | chop_resolution | 0.0029 | stopped* | stopped* | 0.0099 |
-| chop_offset (uV, one sigma of 30) | at most 20 | chop_offset, mismatch at tt | 36.0 over 26 (4 stopped*) | | | |
+| chop_resolution (uV) | 20 uV recovered within 5 uV | chop_resolution, no mismatch | 0.11 (19.89 seen) | 0.20 (19.80) | 0.24 (19.76) | 0.15 (19.85) |
+| chop_ripple (mV) | at most 1.2 | chop_resolution | 0.0029 | 0.0001 | 0.0001 | 0.0105 |
+| chop_offset (uV, one sigma of 30) | at most 20 | chop_offset, mismatch at tt | 17.2 | | | |
 | chop_flicker (uV) | at most 1 | noise, folded about fs/2 (estimate) | 0.157 | 0.144 | 0.138 | 0.152 |
 | chop_loop (deg) | at least 60 | int1_loop, choppers crossed | 69.9 | 66.7 | 69.3 | 71.0 |
 | chop_output_resistance (kohm) | at most 10 | chopper_ron | 0.78 | 9.31 | 2.31 | 0.29 |
 | chop_phase_overlaps | 0 | clockgen_tr | 0 | 0 | 0 | 0 |
-| chop_swap_delay (ns) | at least 150 | clockgen_tr, PHI2E falling to the swap | 248 | 297 | 302 | 209 |
-| chop_mode_swing (V) | at most 0.7 | chop_mode, CHOP raised with v1 at 0.33 V | 0.339 (0.341, 0.339, 0.337 at the other corners) | | | |
-| chop_mode_settling (cycles) | at most 4 | chop_mode | 2 (1, 2, 2) | | | |
-| chop_sndr (dB, model) | at least 78 at tt | model, chopped, -6 dBFS | 79.48 | 79.45 | 79.12 | 79.12 |
-| chop_dynamic_range (dB, model) | printed | model, chopped | 85.81 | 85.99 | 85.64 | 85.20 |
-| chop_modulator, chop_agreement, chop_states | see signoff/rufsdm.toml | modulator, chopped run at +0.2 V | not measured: the chopped run stopped itself after 2100 s | | | |
+| chop_swap_delay (ns) | at least 150 | clockgen_tr, PHI2E falling to the swap | 245 | 328 | 314 | 203 |
+| chop_input_lead (ns) | at least 0.1 | clockgen_tr, input chopper open before the output chopper moves | 0.26 | 0.32 | 0.38 | 0.23 |
+| chop_input_lag (ns) | at least 0.1 | clockgen_tr, output chopper settled before the input chopper closes | 0.40 | 0.55 | 0.62 | 0.33 |
+| chop_mode_swing (V) | at most 0.7 | chop_mode, CHOP raised with v1 at 0.33 V | 0.339 | 0.341 | 0.339 | 0.338 |
+| chop_mode_settling (cycles) | at most 4 | chop_mode | 2 | 1 | 2 | 2 |
+| chop_sndr (dB, model) | at least 78 at tt | model, chopped, -6 dBFS | 79.50 | 79.45 | 79.10 | 79.04 |
+| chop_dynamic_range (dB, model) | printed | model, chopped | 85.78 | 85.95 | 85.43 | 85.27 |
+| chop_modulator, chop_modulator_iterations, chop_agreement, chop_states_v1, chop_states_v2, chop_states_flip | see signoff/rufsdm.toml | modulator, chopped run at tt | not measured | | | |
 
-With CHOP low the first integrator's margin is the lower of both chopper states (int1_phase_margin,
-69.9, 66.7, 69.3 and 71.0 degrees from tt to ff_hot, against 72.1 to 75.6 without choppers in the CI run of ac00f0c), and
-the unchopped model's SNDR at -6 dBFS is 78.87, 79.40, 78.24 and 78.32 dB.
+The chopped transistor run of the modulator bench stopped itself after 3600 s in that CI run, where
+the unchopped runs beside it took 2636 to 2723 s, so its six rows got no value and stand on
+signoff/pending. The same deck, run by hand on the committed circuit with a lighter load beside it,
+ran to its end in 2746 s: bitstream mean 0.400 at +0.2 V, the choppers swapping every cycle, and
+1,220,892 transient iterations against 635,900 for the unchopped run, 1.92 times, above the bar of
+1.3. The bench's comparisons applied by hand to that run gave a model agreement of 0.011 (bar
+0.025), but state differences of 1922 uV on v1 and 12.2 mV on v2 (bars 250 uV and 5 mV), so the
+chopped model does not yet follow the transistors cycle by cycle (design note: chopped modulator
+run). The planted fault chop_output_step, the output chopper a
+cycle out of step with the input chopper, gave 1050 to 1283 mV of ripple at the four corners in
+the same CI run, against the bar of 1.2 mV.
+
+The chopped offset is charge left on the summing nodes by the input chopper and by switchcap1's
+virtual-ground switches, in about equal parts (design note: input chopper timing). The input
+chopper's phases are nested about the output chopper's, because an input switch that opened while
+the output chopper swapped kept a charge set by its threshold. Before that the same bench gave
+39.5 uV over 29 samples by hand.
 
 ### Crossings
 
@@ -429,18 +433,16 @@ circuit/integrator1.sp.
 
 ### Run time
 
-The whole `.ci/run` of ae6fcbd took 3042 s on 8 cores, over the aim of 30 minutes, and stands on
-signoff/pending (ci_time). The layout and signoff/core.toml took 51 s, the rufsdm rows 2389 s and
-its four planted faults 601 s, with the Python tests beside the rows. The rows are bound by the
-modulator bench's tt job: its two unchopped runs took 1714 and 1674 s beside the other benches
-(the run of ac00f0c, before the choppers, took 1026 to 1064 s for each run), and its chopped run
-stopped itself after 2100 s. The other three corners' runs took 1738 to 1795 s in the stopped CI
-run of 1359996. The tt run at +0.2 V took 633,397 transient iterations and 188,507 timepoints,
-against 605,280 to 632,281 iterations and 181,362 to 187,711 timepoints over the four corners'
-runs before, so the longer runs come from the cost of each iteration with the choppers and the
-divider, and from a heavier load. The gain and settling
-block runs and the common-mode start-up bench take the merged cells (design note: run time of the
-block runs). Each line of the CI log carries its seconds from the start.
+The whole `.ci/run` of 7c16064 took 4769 s on 8 cores, over the aim of 30 minutes, and stands on
+signoff/pending (ci_time). The layout and signoff/core.toml took 72 s, the rufsdm rows 3741 s and
+its four planted faults 956 s, with the Python tests beside the rows. The rows are bound by the
+modulator bench's tt job. Its two unchopped runs took 2636 and 2690 s beside the other benches
+(1714 and 1674 s in the run of ae6fcbd, 1026 to 1064 s in that of ac00f0c), and the other three
+corners' runs 2647 to 2723 s. The tt run at +0.2 V took 636,035 transient iterations and 187,545
+timepoints, about as many as before, so the longer runs come from a heavier load. The chopped run
+takes about twice the unchopped run's iterations and stopped itself at 3600 s. The gain and
+settling block runs and the common-mode start-up bench take the merged cells (design note: run
+time of the block runs). Each line of the CI log carries its seconds from the start.
 
 The bench reaches its per-run time in three ways, each stated in bench/modulator.sp and
 rufsdm/modulator.py: the extracted amplifier's parallel fingers are merged into one instance each
