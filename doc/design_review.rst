@@ -244,7 +244,9 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
        common-mode start-up bench take the merged cells.
      - modulator.runtime_s_chop and iterations_chop; row chop_modulator_iterations; in the CI run
        of ae6fcbd the unchopped tt runs took 1714 and 1674 s and the chopped run stopped itself
-       after 2100 s, so these rows and the CI time stand on signoff/pending
+       after 2100 s, and in that of 7c16064 2636 and 2690 s and 3600 s; by hand the chopped run
+       takes 1.92 times the unchopped run's iterations; these rows and the CI time stand on
+       signoff/pending
    * - R23
      - A chopped SNDR budget of 79 dB at tt had no margin over 78.4 to 79.2 dB less 0.6 dB for
        finite gain.
@@ -260,7 +262,10 @@ of the faster modulator deck and the model's static transfer, with a clean-clone
      - The model adds plus or minus the ripple to v1 at each swap, and also moves the gate charge
        of the amplifier's input onto Ci1 at each swap. The modulator bench takes the ripple and the
        change of offset from the chopped offset bench at its corner.
-     - rows chop_agreement, chop_states_v1, chop_states_v2 and chop_states_flip; chop_ripple
+     - rows chop_agreement, chop_states_v1, chop_states_v2 and chop_states_flip; chop_ripple;
+       with the chopped run made by hand (design note: chopped modulator run) the agreement was
+       0.011, but the state rows gave 1922 uV and 12.2 mV, so the modelled leak of v1 at a swap
+       is short of the circuit's, and those rows stand on signoff/pending
    * - R25
      - `.ci/run` took 3225 s on a clean clone: the -0.35 V transistor run was queued last by its
        row and ran alone at the end, the model bench ran its block runs one after another, and

@@ -369,8 +369,8 @@ drift below 1 Hz matter. With CHOP low they stay in their through position.
 
 ```
  INP,INN --1k-- switchcap1 -- chopper -- ota -- chopper --v1-- switchcap2 -- ota --v2-- comparator --> BS --> sinc3 --> DATA[21:0]
-                    ^  REFP, REFN, DAC phases   ^ chopper phases        ^                 |
- CLK, CHOP ------------------------------------ clockgen <------------------------------ BS
+                ^ REFP, REFN  ^ chopper phases  ^              ^ DAC phases                            |
+ CLK, CHOP --------------------------------------------------- clockgen <----------------------------- BS
  bias --> IB1, IB2, VCMI = VDD/4, VCMO = VDD/2
 ```
 

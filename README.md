@@ -210,7 +210,9 @@ schematic lines of the first table are from `signoff sim signoff/rufsdm.toml ota
 noise --schematic` on commit e0e02e5, where the drawn cells carry no wire loads and the joint
 between them had no wire-load estimate yet; they were not run again. Noise figures are estimates from .noise and kT/C, because ngspice's devices
 are silent in transient. Each figure is marked with what was simulated: the extracted first
-integrator, schematics, the model or the logic.
+integrator, schematics, the model or the logic. These tables were not regenerated since. The
+datasheet (doc/datasheet.md) holds every row of the later clean-clone CI run of 7c16064, with the
+chopped first stage and its schematic choppers, and `make model` at tt on the same commit.
 
 ### First integrator
 
