@@ -247,9 +247,7 @@ schematics with estimated wire loads.
 |---|---|
 | first_integrator_layout | design review R18 and R19, open until the first integrator is redrawn with the chopped first stage: the drawn ota's folding sinks are not common-centroid (centroids 32.4 um apart), the input pair and the switch banks have no substrate rings, the CMFB sense sees 5.83 fF from OUTN against 1.42 fF from OUTP, and ota and switchcap1 are drawn as two cells whose joint is a wire-load estimate in circuit/integrator1.sp |
 | ci_time | design review R25, unmet after three attempts: the whole .ci/run took 4769 s on a clean clone of commit 7c16064 with an empty HOME (layout and signoff/core.toml 72 s, rufsdm rows 3741 s, its four faults 956 s, the Python tests beside the rows), against the aim of 1800 s, on the 8-core machine where it is developed; the modulator bench's tt job sets the rows' time, its unchopped runs taking 2636 to 2723 s there against 1714 s in the run of ae6fcbd (3042 s in all) at nearly the same iterations, and its chopped run, with about twice their iterations, stopping itself at 3600 s; the model fault reruns the model bench with its chopped model runs; before the choppers, the second attempt took 2095 s (ac00f0c) |
-| rufsdm:spec:chop_modulator* | the chopped transistor run at tt stopped itself after 3600 s in the clean-clone CI run of 7c16064, beside unchopped runs of 2636 to 2723 s, so chop_modulator and chop_modulator_iterations have no value there; run by hand on the committed deck in 2746 s it gave a mean of 0.400 at +0.2 V (deviation 0, bar 0.02) and 1.92 times the unchopped run's iterations (1,220,892 against 635,900), so chop_modulator_iterations is unmet after three attempts against its bar of 1.3: an ideal divider clock still gave 1.45 times on 25 cycles, and divider clocks of fewer, slower stages stopped with 'timestep too small' (design note: chopped modulator run) |
-| rufsdm:spec:chop_agreement | follows the chopped transistor run, which stopped itself after 3600 s in the CI run of 7c16064; the bench's own comparison applied by hand to the run made by hand and the CI run's tt parameters gave 0.0111 against the bar of 0.025 |
-| rufsdm:spec:chop_states_* | follows the chopped transistor run, which stopped itself after 3600 s in the CI run of 7c16064; the bench's own comparison applied by hand to the run made by hand and the CI run's tt parameters gave v1 1922 uV (bar 250) and v2 12.2 mV (bar 5) over 46 cycles with 4 differing decisions, and 0 mV for the flip row, so the chopped model does not yet follow the transistors state by state (first attempt, cause not found) |
+| rufsdm:spec:chop_* | the six rows of the chopped transistor modulator run at tt: it stopped itself after 3600 s in the clean-clone CI run of 7c16064, beside unchopped runs of 2636 to 2723 s, so chop_modulator, chop_modulator_iterations, chop_agreement and chop_states_v1, _v2 and _flip have no value there (every other chopped row was met). Run by hand on the committed deck in 2746 s, with the bench's own comparisons applied by hand against the CI run's tt parameters, it gave a mean of 0.400 at +0.2 V (deviation 0, bar 0.02), an agreement of 0.0111 (bar 0.025), 1.92 times the unchopped run's iterations (1,220,892 against 635,900, bar 1.3), and state differences of 1922 uV on v1 and 12.2 mV on v2 over 46 cycles (bars 250 uV and 5 mV) with 0 mV for the flip row. chop_modulator_iterations is unmet after three attempts: an ideal divider clock still gave 1.45 times on 25 cycles, and divider clocks of fewer, slower stages stopped with 'timestep too small'. The state rows miss on a first attempt: the chopped model leaks v1 about 4e-4 a cycle less than the transistors, for a cause not yet found (design note: chopped modulator run) |
 | core:spec:ota_dc_gain | the first integrator's choppers are schematic cells until integrator1 is drawn as one cell with them (the next issue), and an analog configuration does not sign off a bench with an undrawn cell; the row is met on the extracted ota and switchcap1 with the schematic choppers |
 | core:spec:int1_phase_margin | the first integrator's choppers are schematic cells until integrator1 is drawn as one cell with them (the next issue), and an analog configuration does not sign off a bench with an undrawn cell; the row is met on the extracted ota and switchcap1 with the schematic choppers |
 | core:spec:int1_cm_phase_margin | the first integrator's choppers are schematic cells until integrator1 is drawn as one cell with them (the next issue), and an analog configuration does not sign off a bench with an undrawn cell; the row is met on the extracted ota and switchcap1 with the schematic choppers |
