@@ -84,7 +84,11 @@ row gave 0. The unchopped run of the same CI run gave 10.1 uV and 0.70 mV. The c
 therefore does not yet follow the transistors from cycle to cycle. In the first segment, from
 cycle 20, the decisions agree for 26 cycles while the transistor's v1 falls behind the model's by
 about 40 to 50 uV a cycle whenever v1 is near +0.1 to +0.2 V, and hardly at all near zero, about
-4e-4 of v1 a cycle more leak than the model holds. The model's leak through the input gates,
-2 parasitic1 times the amplifier's input error with parasitic1 = 0.2, gives about 2.5e-4, and
-bench/chop_mode.sp showed 3.3e-4 above the unchopped leak with v1 held at 0.33 V. Where the rest
-comes from in the modulator was not found.
+4e-4 of v1 a cycle more leak than the model holds. A least-squares fit of the difference's growth
+over cycles 21 to 45 gives 4.8e-4 of v1 a cycle and 0.6 uV of constant. The model's leak through
+the input gates, 2 parasitic1 times the amplifier's input error with parasitic1 = 0.2, gives about
+2.5e-4, so the transistors leak about 7e-4 of v1 a cycle at each swap in the modulator, against
+3.3e-4 above the unchopped leak in bench/chop_mode.sp, where v1 is held at 0.33 V and does not move
+from cycle to cycle. A likely cause, not yet checked, is that the amplifier's input has not settled
+at the swap in the modulator, where v1 moves by tens of millivolts every phase 2. The settling of
+VGP less VGN before the swap was measured only in the chopped offset deck, with v1 near zero.
