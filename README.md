@@ -441,7 +441,9 @@ its four planted faults 956 s, with the Python tests beside the rows. The rows a
 modulator bench's tt job. Its two unchopped runs took 2636 and 2690 s beside the other benches
 (1714 and 1674 s in the run of ae6fcbd, 1026 to 1064 s in that of ac00f0c), and the other three
 corners' runs 2647 to 2723 s. The tt run at +0.2 V took 636,035 transient iterations and 187,545
-timepoints, about as many as before, so the longer runs come from a heavier load. The chopped run
+timepoints, about as many as before, so the longer runs come from a heavier load. The tt run at
+-0.35 V took 616,105 iterations and 182,187 timepoints, and the +0.2 V runs at ss_cold, ss_hot and
+ff_hot 632,455, 611,765 and 637,838 iterations with 187,870, 181,988 and 184,576 timepoints. The chopped run
 takes about twice the unchopped run's iterations and stopped itself at 3600 s. The gain and
 settling block runs and the common-mode start-up bench take the merged cells (design note: run
 time of the block runs). Each line of the CI log carries its seconds from the start.
